@@ -1,0 +1,1 @@
+from dipsel.layout import pdk  # noqa: F401

@@ -1,0 +1,495 @@
+import math
+import re
+from dataclasses import dataclass, field
+
+import gdsfactory as gf
+import klayout.db as db
+
+from dipsel.layout import frame
+from dipsel.tech import LAYERS
+from dipsel.tech.rules import WIDTHS, relaxed
+
+GRID = 0.005
+DBU = 0.001
+RAILS = {"p": "VPWR", "n": "VGND"}
+SPACING = {"poly": "poly.2", "li1": "li.3", "met1": "m1.2"}
+ROUNDS = 400                          # compaction passes before a placement is refused
+
+
+class PlacementError(ValueError):
+    pass
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def snap_up(value):
+    return round(math.ceil(round(value / GRID, 6)) * GRID, 3)
+
+
+# PLACEMENT DESCRIPTION
+@dataclass
+class Placement:
+    name: str
+    p: str                            # "VPWR [D] D_B [PULSE_B] S ...", "|" splits a strip
+    n: str
+    pads: str                         # one of L, U or - per column
+    routes: list
+    pins: dict
+    directions: dict
+    internal: tuple = ()              # strips left without contacts (series nodes)
+    bridges: tuple = ()               # (first column, last column, row) joined in poly
+    wn: float = 0.42
+    wp: float = 0.63
+
+
+@dataclass
+class Route:
+    layer: str                        # li1 or met1
+    net: str
+    points: str                       # "s1R.n s1R.L s2.L s2.p", a * marks an mcon
+
+
+def li1(net, points):
+    return Route("li1", net, points)
+
+
+def met1(net, points):
+    return Route("met1", net, points)
+
+
+TOKEN = re.compile(r"\[([^\]]+)\]|\||[^\s\[\]|]+")
+
+
+def parse_row(text):
+    """Row text to gate nets and, per slot, a list of one net or two nets (a break)."""
+    gates, slots, current = [], [], []
+    for match in TOKEN.finditer(text):
+        token = match.group(0)
+        if match.group(1):
+            if len(current) not in (1, 2) or None in current:
+                raise PlacementError("row '%s': a gate needs a strip before it, found %s" % (text, current or "none"))
+            slots.append(current)
+            gates.append(match.group(1))
+            current = []
+        elif token == "|":
+            if len(current) != 1:
+                raise PlacementError("row '%s': '|' must stand between two nets" % text)
+            current.append(None)
+        else:
+            if current and current[-1] is not None:
+                raise PlacementError("row '%s': two nets %s and %s without a gate between" % (text, current[-1], token))
+            if current:
+                current[-1] = token
+            else:
+                current.append(token)
+    if len(current) not in (1, 2) or None in current:
+        raise PlacementError("row '%s' must end with a strip" % text)
+    slots.append(current)
+    if not gates:
+        raise PlacementError("row '%s' has no gate" % text)
+    return gates, slots
+
+
+# VERTICAL STACK
+class Stack:
+    """Every y coordinate of a cell, from its device widths and the relaxed rules."""
+
+    def __init__(self, wn, wp):
+        licon = WIDTHS["licon1"]
+        end_cap = relaxed("poly.8")
+        self.n_bottom = snap_up(end_cap + relaxed("poly.2") / 2)
+        self.n_top = round(self.n_bottom + wn, 3)
+        # the top licon sits at the strip edge, so the strip stops where its strap keeps li.3 to the VPWR rail
+        strap_top = frame.HEIGHT - frame.LI_RAIL_HALF - relaxed("li.3")
+        self.p_top = round(min(frame.HEIGHT - self.n_bottom, strap_top - relaxed("li.5") + relaxed("licon.5a")), 3)
+        self.p_bottom = round(self.p_top - wp, 3)
+
+        self.n_licons = self.licon_stack(self.n_bottom, self.n_top)
+        self.p_licons = self.licon_stack(self.p_bottom, self.p_top)
+        self.rows = {
+            "L": round(self.n_top + relaxed("licon.14") + licon / 2, 3),
+            "U": round(self.p_bottom - relaxed("licon.9+psd.5a") - licon / 2, 3),
+        }
+        bridge = relaxed("poly.4") + WIDTHS["poly"] / 2
+        self.bridges = {"N": round(self.n_top + bridge, 3), "P": round(self.p_bottom - bridge, 3)}
+        pad_gap = (self.rows["U"] - self.rows["L"]) - licon - 2 * relaxed("licon.8a")
+        if pad_gap < 0:
+            raise PlacementError("wn %.3f and wp %.3f leave no room for two gate contact rows (licon.14, licon.9+psd.5a, licon.8a)" % (wn, wp))
+
+        self.n_strap = (self.n_licons[0] - relaxed("li.5"), self.n_licons[-1] + licon + relaxed("li.5"))
+        self.p_strap = (self.p_licons[0] - relaxed("li.5"), self.p_licons[-1] + licon + relaxed("li.5"))
+        mcon_half = WIDTHS["mcon"] / 2
+        rail_gap = relaxed("li.3") + frame.LI_RAIL_HALF
+        if self.n_strap[0] < rail_gap - 1e-9 or self.p_strap[1] > frame.HEIGHT - rail_gap + 1e-9:
+            raise PlacementError("strips of %s leave less than li.3 to the li1 rail" % ((wn, wp),))
+
+        wire_half = WIRE["met1"] / 2
+        low = frame.RAIL_HALF + relaxed("m1.2") + wire_half
+        high = frame.HEIGHT - low
+        self.y = {
+            "n": round(sum(self.n_strap) / 2, 3),
+            "p": round(sum(self.p_strap) / 2, 3),
+            "L": self.rows["L"],
+            "U": self.rows["U"],
+            "M0": max(snap_up(low), round(self.n_strap[0] + mcon_half + relaxed("ct.4"), 3)),
+            "MA": self.rows["L"],
+            "MB": self.rows["U"],
+            "M3": min(snap(high), round(self.p_strap[1] - mcon_half - relaxed("ct.4"), 3)),
+        }
+        if self.y["M0"] + mcon_half + relaxed("ct.4") > self.n_strap[1] + 1e-9:
+            raise PlacementError("n strips of %.3f um hold no mcon clear of the met1 rail (m1.2)" % wn)
+
+    @staticmethod
+    def licon_stack(bottom, top):
+        licon, space, margin = WIDTHS["licon1"], relaxed("licon.2"), relaxed("licon.5a")
+        count = int((top - bottom - 2 * margin + space) // (licon + space) + 1e-9)
+        if count < 1:
+            raise PlacementError("a %.3f um strip holds no licon (licon.5a)" % (top - bottom))
+        height = count * licon + (count - 1) * space
+        first = snap((bottom + top - height) / 2)
+        return [round(first + index * (licon + space), 3) for index in range(count)]
+
+
+WIRE = {"li1": WIDTHS["li1_under_mcon"], "met1": WIDTHS["mcon"] + 2 * relaxed("m1.4")}
+MET1_END = WIDTHS["mcon"] / 2 + relaxed("m1.5")
+
+
+# HORIZONTAL PLACE
+def base_gaps(p_slots, n_slots, internal):
+    gate, licon = WIDTHS["poly"], WIDTHS["licon1"]
+    contacted = gate + 2 * relaxed("licon.11") + licon
+    plain = gate + relaxed("poly.2")
+    broken = gate + 2 * END + relaxed("difftap.3")
+    gaps = []
+    for p_slot, n_slot in zip(p_slots[1:-1], n_slots[1:-1]):
+        need = 0
+        for slot in (p_slot, n_slot):
+            if len(slot) == 2:
+                need = max(need, broken)
+            elif slot[0] in internal:
+                need = max(need, plain)
+            else:
+                need = max(need, contacted)
+        gaps.append(snap_up(need))
+    return gaps
+
+
+END = relaxed("licon.11") + WIDTHS["licon1"] + relaxed("licon.5c")   # gate edge to the end of a contacted strip
+EDGE = relaxed("difftap.3") / 2                                          # diffusion to the cell edge
+SIDE = WIDTHS["poly"] / 2 + END + EDGE                                   # outer gate centre to the cell edge
+
+
+class Cell:
+    def __init__(self, placement, widen=None, extras=None):
+        self.placement = placement
+        self.stack = Stack(placement.wn, placement.wp)
+        p_gates, self.p_slots = parse_row(placement.p)
+        n_gates, self.n_slots = parse_row(placement.n)
+        if p_gates != n_gates:
+            raise PlacementError("%s: p gates %s and n gates %s differ; split columns are not drawn yet"
+                                 % (placement.name, p_gates, n_gates))
+        self.gates = p_gates
+        pads = placement.pads.split()
+        if len(pads) != len(self.gates) or any(pad not in ("L", "U", "-") for pad in pads):
+            raise PlacementError("%s: pads '%s' must give L, U or - for each of %d columns"
+                                 % (placement.name, placement.pads, len(self.gates)))
+        self.pads = pads
+        for slots in (self.p_slots, self.n_slots):
+            for end in (slots[0], slots[-1]):
+                if len(end) != 1 or end[0] in placement.internal:
+                    raise PlacementError("%s: a row must end in a contacted strip" % placement.name)
+
+        # extras push an end or break contact away from its own gate; widen opens a gap as a whole
+        self.base = base_gaps(self.p_slots, self.n_slots, placement.internal)
+        self.widen = list(widen or [0.0] * len(self.base))
+        self.extras = dict(extras or {})
+        last = len(self.base) + 1
+        self.broken = {index for index in range(1, last)
+                       if len(self.p_slots[index]) == 2 or len(self.n_slots[index]) == 2}
+        self.gaps = [round(base + widen + self.extra("s%dL" % (index + 1)) + self.extra("s%dR" % (index + 1)), 3)
+                     for index, (base, widen) in enumerate(zip(self.base, self.widen))]
+        self.columns = [round(snap_up(SIDE) + self.extra("s0"), 3)]
+        for gap in self.gaps:
+            self.columns.append(round(self.columns[-1] + gap, 3))
+        self.width = round(self.columns[-1] + snap_up(SIDE) + self.extra("s%d" % last), 3)
+        self.sites = math.ceil(round(self.width / frame.SITE_WIDTH, 6))
+        self.shapes = {}                  # layer -> list of (net, box)
+        self.mcon_points = []
+
+    def extra(self, reference):
+        return self.extras.get(reference, 0.0)
+
+    # REFERENCES
+    def slot_x(self, reference):
+        match = re.fullmatch(r"s(\d+)([LR]?)", reference)
+        if not match:
+            raise PlacementError("%s: '%s' is not a slot reference" % (self.placement.name, reference))
+        index, side = int(match.group(1)), match.group(2)
+        last = len(self.columns)
+        if index > last:
+            raise PlacementError("%s: slot %s does not exist" % (self.placement.name, reference))
+        inner = WIDTHS["poly"] / 2 + relaxed("licon.11") + WIDTHS["licon1"] / 2
+        if index == 0:
+            return round(self.columns[0] - inner - self.extra("s0"), 3)
+        if index == last:
+            return round(self.columns[-1] + inner + self.extra(reference), 3)
+        if side == "L":
+            return round(self.columns[index - 1] + inner + self.extra(reference), 3)
+        if side == "R":
+            return round(self.columns[index] - inner - self.extra(reference), 3)
+        return snap((self.columns[index - 1] + self.columns[index]) / 2)
+
+    def x_of(self, reference):
+        match = re.fullmatch(r"c(\d+)", reference)
+        if match:
+            index = int(match.group(1))
+            if index >= len(self.columns):
+                raise PlacementError("%s: column %s does not exist" % (self.placement.name, reference))
+            return self.columns[index]
+        return self.slot_x(reference)
+
+    def point(self, text):
+        parts = text.lstrip("*").split(".")
+        if len(parts) != 2 or parts[1] not in self.stack.y:
+            raise PlacementError("%s: point '%s' is not SLOT.ROW or COLUMN.ROW" % (self.placement.name, text))
+        return self.x_of(parts[0]), self.stack.y[parts[1]]
+
+    # DRAWING
+    def add(self, layer, net, x0, y0, x1, y1):
+        box = db.Box(round(min(x0, x1) / DBU), round(min(y0, y1) / DBU), round(max(x0, x1) / DBU), round(max(y0, y1) / DBU))
+        self.shapes.setdefault(layer, []).append((net, box))
+
+    def draw_rows(self):
+        stack = self.stack
+        licon = WIDTHS["licon1"]
+        end = WIDTHS["poly"] / 2 + END
+        for row, slots, (bottom, top), licons, strap in (
+            ("p", self.p_slots, (stack.p_bottom, stack.p_top), stack.p_licons, stack.p_strap),
+            ("n", self.n_slots, (stack.n_bottom, stack.n_top), stack.n_licons, stack.n_strap),
+        ):
+            last = len(slots) - 1
+            start = self.columns[0] - end - self.extra("s0")
+            for index, slot in enumerate(slots):
+                pieces = []
+                if len(slot) == 2:
+                    self.add("diff", None, start, bottom, self.columns[index - 1] + end + self.extra("s%dL" % index), top)
+                    start = self.columns[index] - end - self.extra("s%dR" % index)
+                    pieces = [(slot[0], "s%dL" % index), (slot[1], "s%dR" % index)]
+                else:
+                    pieces = [(slot[0], "s%d" % index)]
+                for net, reference in pieces:
+                    if net in self.placement.internal:
+                        continue
+                    x = self.slot_x(reference)
+                    for y in licons:
+                        self.add("licon1", net, x - licon / 2, y, x + licon / 2, y + licon)
+                    low, high = strap
+                    if net == RAILS[row]:
+                        low, high = (low, frame.HEIGHT) if row == "p" else (0.0, high)
+                    elif net in RAILS.values():
+                        raise PlacementError("%s: %s strip in the %s row" % (self.placement.name, net, row))
+                    half = WIRE["li1"] / 2
+                    self.add("li1", net, x - half, low, x + half, high)
+            self.add("diff", None, start, bottom, self.columns[-1] + end + self.extra("s%d" % last), top)
+
+    def draw_gates(self):
+        stack = self.stack
+        half = WIDTHS["poly"] / 2
+        cap = relaxed("poly.8")
+        licon = WIDTHS["licon1"]
+        for x, net, pad in zip(self.columns, self.gates, self.pads):
+            self.add("poly", net, x - half, stack.n_bottom - cap, x + half, stack.p_top + cap)
+            if pad == "-":
+                continue
+            y = stack.rows[pad]
+            self.add("poly", net, x - licon / 2 - relaxed("licon.8"), y - licon / 2 - relaxed("licon.8a"),
+                     x + licon / 2 + relaxed("licon.8"), y + licon / 2 + relaxed("licon.8a"))
+            self.add("licon1", net, x - licon / 2, y - licon / 2, x + licon / 2, y + licon / 2)
+            self.add("li1", net, x - licon / 2 - relaxed("li.5"), y - WIRE["li1"] / 2,
+                     x + licon / 2 + relaxed("li.5"), y + WIRE["li1"] / 2)
+        for first, last, row in self.placement.bridges:
+            net = self.gates[first]
+            if any(self.gates[index] != net for index in range(first, last + 1)):
+                raise PlacementError("%s: bridge %d-%d joins gates of other nets" % (self.placement.name, first, last))
+            if row not in stack.bridges:
+                raise PlacementError("%s: bridge row %s is not N or P" % (self.placement.name, row))
+            y = stack.bridges[row]
+            self.add("poly", net, self.columns[first] - half, y - half, self.columns[last] + half, y + half)
+
+        rows = [stack.rows[pad] for pad in self.pads if pad != "-"]
+        if rows:
+            margin = relaxed("licon.9")
+            self.add("npc", None, 0, min(rows) - licon / 2 - margin, self.sites * frame.SITE_WIDTH,
+                     max(rows) + licon / 2 + margin)
+
+    def draw_routes(self):
+        for route in self.placement.routes:
+            if route.layer not in WIRE:
+                raise PlacementError("%s: routes are drawn on li1 or met1, not %s" % (self.placement.name, route.layer))
+            texts = route.points.split()
+            points = [self.point(text) for text in texts]
+            half = WIRE[route.layer] / 2
+            tip = MET1_END if route.layer == "met1" else half
+            segments = list(zip(points, points[1:])) or [(points[0], points[0])]
+            for index, ((x0, y0), (x1, y1)) in enumerate(segments):
+                if x0 != x1 and y0 != y1:
+                    raise PlacementError("%s: route %s bends between %s and %s" % (self.placement.name, route.net, (x0, y0), (x1, y1)))
+                # a route's own ends reach past their mcons by m1.5, its corners only by half a width
+                head = tip if index == 0 else half
+                tail = tip if index == len(segments) - 1 else half
+                if (x1, y1) < (x0, y0):
+                    (x0, y0), (x1, y1), head, tail = (x1, y1), (x0, y0), tail, head
+                if y0 == y1:
+                    self.add(route.layer, route.net, x0 - head, y0 - half, x1 + tail, y0 + half)
+                else:
+                    self.add(route.layer, route.net, x0 - half, y0 - head, x0 + half, y1 + tail)
+            for text, (x, y) in zip(texts, points):
+                if text.startswith("*"):
+                    if route.layer != "met1":
+                        raise PlacementError("%s: an mcon belongs to a met1 route" % self.placement.name)
+                    mcon = WIDTHS["mcon"] / 2
+                    self.add("mcon", route.net, x - mcon, y - mcon, x + mcon, y + mcon)
+                    self.mcon_points.append((route.net, x, y))
+
+    def draw_rails(self):
+        width = self.sites * frame.SITE_WIDTH
+        for net, y in (("VGND", 0.0), ("VPWR", frame.HEIGHT)):
+            self.add("li1", net, 0, y - frame.LI_RAIL_HALF, width, y + frame.LI_RAIL_HALF)
+            self.add("met1", net, 0, y - frame.RAIL_HALF, width, y + frame.RAIL_HALF)
+
+    def build(self):
+        self.shapes = {}
+        self.mcon_points = []
+        self.draw_rails()
+        self.draw_rows()
+        self.draw_gates()
+        self.draw_routes()
+        return self
+
+    # RELAXED CHECK
+    def region(self, layer, net=...):
+        region = db.Region()
+        for shape_net, box in self.shapes.get(layer, []):
+            if net is ... or shape_net == net:
+                region.insert(box)
+        return region.merged()
+
+    def markers(self):
+        """Relaxed spacing markers and shorts, as (rule, x, shortfall) in um."""
+        found = []
+
+        def space(rule, region):
+            limit = round(relaxed(rule) / DBU)
+            for pair in region.space_check(limit, False, db.Metrics.Euclidian).each():
+                found.append((rule, pair.bbox().center().x * DBU, (limit - pair.distance()) * DBU))
+
+        def separation(rule, first, second):
+            limit = round(relaxed(rule) / DBU)
+            for pair in first.separation_check(second, limit, False, db.Metrics.Euclidian).each():
+                found.append((rule, pair.bbox().center().x * DBU, (limit - pair.distance()) * DBU))
+
+        poly, diff, licon = self.region("poly"), self.region("diff"), self.region("licon1")
+        gate = poly & diff
+        pdiff = diff & db.Region(db.Box(0, round(frame.NWELL_BOTTOM / DBU), 10 ** 7, round(frame.HEIGHT / DBU)))
+        poly_licon = licon - diff
+        diff_licon = licon & diff
+        space("poly.2", poly)
+        # Magic checks poly.4 with corner_ok at transistors, so corners are left to the kit decks here.
+        limit = round(relaxed("poly.4") / DBU)
+        for pair in (poly - diff).separation_check(diff - poly, limit, False, db.Metrics.Projection).each():
+            found.append(("poly.4", pair.bbox().center().x * DBU, (limit - pair.distance()) * DBU))
+        space("difftap.3", diff)
+        space("licon.2", licon)
+        separation("licon.11", diff_licon, gate)
+        separation("licon.14", poly_licon, diff)
+        separation("licon.9+psd.5a", poly_licon, pdiff)
+        space("li.3", self.region("li1"))
+        space("ct.2", self.region("mcon"))
+        space("m1.2", self.region("met1"))
+
+        for layer in ("poly", "li1", "met1"):
+            shapes = [(net, box) for net, box in self.shapes.get(layer, []) if net is not None]
+            for index, (net, box) in enumerate(shapes):
+                for other, other_box in shapes[index + 1:]:
+                    if other != net and box.touches(other_box):
+                        overlap = box.enlarged(1, 1) & other_box.enlarged(1, 1)
+                        width = min(overlap.width(), overlap.height()) * DBU
+                        found.append(("short %s %s/%s" % (layer, net, other), overlap.center().x * DBU,
+                                      width + relaxed(SPACING[layer])))
+        for net, x, y in self.mcon_points:
+            point = db.Region(db.Box(round(x / DBU) - 1, round(y / DBU) - 1, round(x / DBU) + 1, round(y / DBU) + 1))
+            if (self.region("li1", net) & point).is_empty():
+                raise PlacementError("%s: mcon of %s at (%.3f, %.3f) has no li1 of its net" % (self.placement.name, net, x, y))
+        return found
+
+
+def compact(placement):
+    """Open the layout at each relaxed-rule marker until none is left, or refuse the placement."""
+    cell = Cell(placement).build()
+    widen, extras = list(cell.widen), dict(cell.extras)
+    for _ in range(ROUNDS):
+        found = cell.markers()
+        if not found:
+            return cell
+        steps = {}
+        for rule, x, shortfall in found:
+            last = len(cell.columns)
+            if x < cell.columns[0]:
+                key = "s0"
+            elif x > cell.columns[-1]:
+                key = "s%d" % last
+            else:
+                index = max(k for k, column in enumerate(cell.columns[:-1]) if column <= x)
+                key = index
+                if index + 1 in cell.broken:
+                    if x < cell.slot_x("s%dL" % (index + 1)):
+                        key = "s%dL" % (index + 1)
+                    elif x > cell.slot_x("s%dR" % (index + 1)):
+                        key = "s%dR" % (index + 1)
+            # one step per gap and pass, the largest shortfall there, so that markers in one gap do not add up
+            steps[key] = max(steps.get(key, 0.0), max(GRID, snap_up(shortfall)))
+        for key, step in steps.items():
+            if isinstance(key, int):
+                widen[key] = round(widen[key] + step, 3)
+            else:
+                extras[key] = round(extras.get(key, 0.0) + step, 3)
+        cell = Cell(placement, widen, extras).build()
+    rules = sorted({rule for rule, x, shortfall in cell.markers()})
+    raise PlacementError("%s cannot meet %s after %d passes" % (placement.name, ", ".join(rules), ROUNDS))
+
+
+# GDS
+def frame_rails(cell, layer):
+    half = frame.LI_RAIL_HALF if layer == "li1" else frame.RAIL_HALF
+    width = round(cell.sites * frame.SITE_WIDTH / DBU)
+    rails = db.Region()
+    for y in (0.0, frame.HEIGHT):
+        rails.insert(db.Box(0, round((y - half) / DBU), width, round((y + half) / DBU)))
+    return rails
+
+
+def component(placement):
+    cell = compact(placement)
+    result = gf.Component(name=placement.name)
+    frame.draw(result, cell.sites)
+    for layer, shapes in cell.shapes.items():
+        name = layer if "." in layer else layer + ".drawing"
+        region = db.Region()
+        for net, box in shapes:
+            region.insert(box)
+        if layer in ("li1", "met1"):
+            region -= frame_rails(cell, layer)
+        for polygon in region.merged().each():
+            result.add_polygon([(point.x * DBU, point.y * DBU) for point in polygon.each_point_hull()],
+                               layer=LAYERS[name])
+    for net, text in placement.pins.items():
+        x, y = cell.point(text)
+        if (cell.region("li1", net) & db.Region(db.Box(round(x / DBU) - 1, round(y / DBU) - 1,
+                                                         round(x / DBU) + 1, round(y / DBU) + 1))).is_empty():
+            raise PlacementError("%s: pin %s at %s is not on li1 of its net" % (placement.name, net, text))
+        result.add_label(net, position=(x, y), layer=LAYERS["li1.label"])
+    result.info["sites"] = cell.sites
+    result.info["columns"] = cell.columns
+    return result, cell

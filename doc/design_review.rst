@@ -1,0 +1,116 @@
+=============
+Design review
+=============
+
+This table keeps one row per finding from the reviews of the architecture plan.
+Changes to the architecture get the same review before they are built.
+
+First review
+============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 35 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - blocker
+     - A 0 to 200 fC search never upsets a DICE node. A plain node flips inside the first
+       12.5 fC step of the sweep, so a Qcrit off by a factor of 2 still looks bracketed.
+     - Qcrit is bisected on the log of the charge from 1 to 1000 fC after both ends are tried,
+       and "above 1000 fC" counts as a result. A sweep of 17 charges spaced by 1.54 brackets it.
+       Each strike integral must match Q within 1%, and a bare 10 fF node must give C VDD / 2.
+     - pending: strike tool tests (radiation study), dplat_bracket and dice_bracket
+   * - R2
+     - blocker
+     - With dont_touch on the pulse nets, clock tree synthesis treats PULSE pins as clock
+       sinks and fails. Without it, the pulse nets are buffered silently.
+     - The pulse nets go to clock tree synthesis with -skip_nets through CTS_ARGS. The flow
+       fails unless its log shows one skip per pulse net and the final netlist has no buffer
+       on a pulse net.
+     - pending: block flow (test on the CTS log and the final netlist)
+   * - R3
+     - blocker
+     - About 15,000 characterisation transients take 55 to 165 core-minutes on their own, so
+       CI cannot end within 60 minutes on a 2-core machine.
+     - The budget is kept in core-minutes with a 2-core column. Transients are short, with
+       adaptive steps under 5 ps and both data edges in one run. Constraint searches take
+       10 steps from the neighbouring point, and Qcrit report runs stay out of the gated path.
+     - pending: characteriser and CI budget (step times from .ci/run, doc/ci_times.md,
+       2-core timing before each release)
+   * - R4
+     - major
+     - With D = 0.5 um, a drain 2.0 um away still collects about 13.5 fC of a 100 fC strike,
+       while the partner of a flipped node can flip at about 2 fC.
+     - The strike bench measures the partner Qcrit (Q_p) with the first node struck at
+       100 fC and prints the separation D ln(100 fC / Q_p), which must not exceed 2.0 um.
+     - pending: strike tool (radiation study), dplat_partner and dice_partner
+   * - R5
+     - major
+     - At ss, slow edges into 21 fF turn a 225 ps pulse into a triangle peaking near 79% of
+       VDD. Its width reads 1.5 times the minimum write pulse while the real margin is near 1.
+     - The minimum write pulse is found with pulses whose edges match the measured ones, and
+       the pulse peak must reach 0.9 VPWR. The kit comparison quotes pulsed-latch setup, hold
+       and clock-to-Q from CLK.
+     - pending: pulse bench, pulse_margin, pulse_swing, pulse4_margin and pulse4_swing
+   * - R6
+     - major
+     - Under signoff's last-resort bench, the CLK to PULSE arcs are never compared with
+       ngspice, though they set the hold of every pulsed latch.
+     - Signoff first judges the pulse generators with function-less PULSE arcs. If it cannot,
+       the bench also checks both CLK to PULSE delays and PULSE slews at one grid point
+       within 5% or 2 ps of the tables.
+     - pending: pulse bench, pulse_arcs and pulse4_arcs
+   * - R7
+     - major
+     - On the kit's plain SPICE, dfxtp_1 comes out 6% to 42% fast against the kit's tables
+       (median 25%), which sits at the bound for plain netlists.
+     - dlxtp_1 and dfxtp_1 are characterised from netlists that ``signoff extract`` makes
+       from the kit's layout, where the bound is 10%, and our cells are compared with those.
+     - pending: kit comparison, reference check in signoff/kitref.toml
+   * - R8
+     - major
+     - A cut feedback gate left open in dplat_1 stops ngspice with a singular matrix, so the
+       fault crashes instead of being caught. A patched placement also left the GDS unchanged.
+     - The cut gate is tied to the rail that turns its device off, and the strike tool fails
+       on any convergence warning. Each fault has a build step that regenerates what it
+       touches, by relative paths.
+     - pending: planted faults in signoff/dipsel.toml (faults check of ``signoff run``)
+   * - R9
+     - major
+     - The KLayout deck has no check for licon.5a, licon.5c, licon.8, licon.11, poly.7,
+       poly.8 or difftap.8, and Magic's tech file gives licon.11 several values by context.
+     - Each rule row names its source (KLayout deck or Magic tech file) and its context. The
+       test parses both files and fails on a row that neither holds or whose value differs.
+     - tests/test_rules.py
+   * - R10
+     - major
+     - pfet_01v8_hvt at W = 0.42 um and L = 0.5 um stops ngspice at ss with "Pclm is not
+       positive". A minimum-width long-channel pulse chain uses exactly this device.
+     - A device test simulates every W and L in any CDL at tt, ss and ff and fails on any
+       fatal message. Long-channel devices use L = 0.8 um or more.
+     - tests/test_devices.py
+   * - R11
+     - minor
+     - Full DRC and LVS on the patched fault copies in pytest repeat work and were left out
+       of the budget.
+     - The LVS proof runs ``signoff extract`` on the one patched cell, and the DRC proof runs
+       ``--only drc`` once. Both are counted in the pytest row of the budget. The copies stay,
+       since no other run shows that lost_contact and tight_spacing pass the kit's decks.
+     - pending: fault-copy tests for lost_contact and tight_spacing, CI budget
+   * - R12
+     - minor
+     - At ff, 1.95 V and 125 C a 2 fF dynamic node leaks slowly enough to hold for
+       microseconds, so a 200 ns target passes trivially and a 10 us cap hides the result.
+     - The longest clock phase is stated as 1 us and the row asks for 2000 ns. The search
+       runs to 100 us and reports "above 100 us" when nothing fails.
+     - pending: TSPC hold bench, tspc_hold
+
+Second review
+=============
+
+The cases of the second review are listed below as they are taken up.

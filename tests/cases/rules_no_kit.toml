@@ -1,0 +1,7 @@
+[[rule]]
+name = "poly.2"
+check = "spacing"
+layers = ["poly", "poly"]
+source = "klayout"
+context = ""
+relaxed = 0.235

@@ -1,0 +1,8 @@
+[[rule]]
+name = "poly.99"
+check = "spacing"
+layers = ["poly", "poly"]
+kit = 0.21
+source = "klayout"
+context = ""
+relaxed = 0.235

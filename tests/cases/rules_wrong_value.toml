@@ -1,0 +1,8 @@
+[[rule]]
+name = "poly.2"
+check = "spacing"
+layers = ["poly", "poly"]
+kit = 0.2
+source = "klayout"
+context = ""
+relaxed = 0.22
