@@ -11,6 +11,7 @@ CELLS_SOURCES := $(wildcard dipsel/*.py dipsel/*/*.py dipsel/tech/rules.toml cel
 
 all: views
 	cp build/lef/*.lef lef/
+	cp build/reports/contacts.md reports/contacts.md
 
 $(VENV)/installed: requirements.txt
 	$(PYTHON_BASE) -m venv $(VENV)
@@ -21,6 +22,7 @@ views: build/views.done
 
 build/views.done: $(VENV)/installed $(CELLS_SOURCES)
 	$(PYTHON) -m dipsel.build --gds build/gds --lef build/lef
+	$(PYTHON) -m dipsel.checks.layout --gds build/gds --report build/reports/contacts.md
 	touch $@
 
 # make test builds into build/ only, so that signoff compares the committed views with fresh ones

@@ -93,7 +93,11 @@ First review
        positive". A minimum-width long-channel pulse chain uses exactly this device.
      - A device test simulates every W and L in any CDL at tt, ss and ff and fails on any
        fatal message. Long-channel devices use L = 0.8 um or more.
-     - tests/test_devices.py
+     - tests/test_devices.py. The stop itself was not seen here: with the kit's HSPICE-compatible
+       ngspice settings the size loads at ss (100, 25 and -40 C) without a fatal message, so that
+       case stays in the test as a listed miss. The same runs gave 51.6 uA at ss against 18.8 uA
+       at tt for this size, so long-channel devices keep away from W 0.42 to 0.43 um, L 0.45 to
+       0.51 um.
    * - R11
      - minor
      - Full DRC and LVS on the patched fault copies in pytest repeat work and were left out
@@ -101,7 +105,8 @@ First review
      - The LVS proof runs ``signoff extract`` on the one patched cell, and the DRC proof runs
        ``--only drc`` once. Both are counted in the pytest row of the budget. The copies stay,
        since no other run shows that lost_contact and tight_spacing pass the kit's decks.
-     - pending: fault-copy tests for lost_contact and tight_spacing, CI budget
+     - tests/test_fault_copies.py (about 15 s in pytest on this machine). The CI budget table
+       is pending with the characteriser.
    * - R12
      - minor
      - At ff, 1.95 V and 125 C a 2 fF dynamic node leaks slowly enough to hold for
@@ -113,4 +118,39 @@ First review
 Second review
 =============
 
-The cases of the second review are listed below as they are taken up.
+The cases of the second review are listed below as they are taken up. Each was run on a
+schematic netlist, because the cells involved are not drawn yet. The decks are in tests/cases/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 35 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - major
+     - DICE nodes of opposite value form sensitive pairs too. With X0..X3 = 0,1,0,1, a 100 fC
+       strike that raises X0 through its p drain and lowers X1 through its n drain settles the
+       latch at 1,0,1,0 (tt, 0.42 and 0.63 um pfets). In each stored state two of the four
+       adjacent pairs upset the cell this way, and single strikes do not
+       (review5_dice_pairs.sp).
+     - Each adjacent pair, the p drain of a node at 0 with the n drain of its successor at 1,
+       joins the pair, partner and separation checks in both stored states. The separation
+       check measures across diffusion types, so such drains sit 2.0 um apart in any direction.
+     - pending: spec rows dplat_adjacent_pair and dice_adjacent_pair in signoff/dipsel.toml,
+       strike tool and separation check
+   * - S2
+     - major
+     - The pulse generator has no minimum CLK high or low time. On a schematic pgen_1 at ss
+       with a 0.536 ns pulse into 20 fF, a CLK high phase of 0.3 ns gives a 0.200 ns pulse, and
+       a low phase under 0.425 ns leaves the next pulse under 95% of full width (none at all
+       under 0.275 ns). The timer still sees the full pulse from rising CLK
+       (review5_pgen_phases.sp).
+     - min_pulse_width_high and min_pulse_width_low on CLK of each pulse generator, taken as
+       the shortest phases that keep the full pulse at rated load (width within 95% and peak at
+       0.9 VPWR or more), go into Liberty and the datasheet.
+     - pending: spec rows pulse_clock_phases and pulse4_clock_phases in signoff/dipsel.toml,
+       pulse bench and characteriser

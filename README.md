@@ -40,7 +40,11 @@ Each cell is a short placement in dipsel/cells/: the device order in the p and n
 
 The relaxed rules are in dipsel/tech/rules.toml. Each row gives the kit rule name, the kit minimum, its source (the KLayout deck sky130A_mr.drc or Magic's tech file) and the relaxed value, which is the kit minimum plus 10%, at least 0.010 um, rounded up to 0.005 um. tests/test_rules.py reads both kit files and fails on a row whose value differs from its source. Every diffusion strip holds as many licons as fit at relaxed spacing, so the 0.63 um p strips carry two and the 0.42 um n strips one.
 
-The li1 rails and their mcons are shared with abutting sky130_fd_sc_hd cells and keep the kit's shapes, so the rail mcons sit in a 0.17 um li1 rail with no enclosure margin. Every mcon placed by a cell has the relaxed ct.4 enclosure of 0.01 um.
+Two checks of our own read the GDS. dipsel/checks/relaxed.py writes a KLayout deck from the rule table (build/relaxed.drc) that runs every row at its relaxed value and lists each marker with rule and place in build/reports/relaxed.txt. dipsel/checks/contacts.py measures, for each overlap of two connected layers that holds a single cut, how many cuts it could hold. One that could hold two is a miss, and one that cannot is an exception listed with its reason in reports/contacts.md, which `make` regenerates. `python -m dipsel.checks.layout` runs both and prints relaxed_markers and contact_misses.
+
+The li1 rails and their mcons are shared with abutting sky130_fd_sc_hd cells and keep the kit's shapes, so the rail mcons sit in a 0.17 um li1 rail with no enclosure margin. Every mcon placed by a cell has the relaxed ct.4 enclosure of 0.01 um, but the relaxed deck marks the rail mcons (60 markers on plat_1, `make views` at the commit that added the deck), and the relaxed_rules row stays pending until the rails and the table agree.
+
+Planted faults are patches in tests/faults/. lost_contact drops one licon of a p source strip and tight_spacing lets li1 gaps close to 0.18 um. tests/test_fault_copies.py applies each to a copy and shows that the kit's LVS match and DRC still pass while our checks mark them.
 
 Layer numbers are read at import from the kit's KLayout layer properties (libs.tech/klayout/tech/sky130A.lyp). The cell frame (wells, implants, rails, areaid) is stated once in dipsel/layout/frame.py, and tests/test_frame.py compares its edges with the kit's tapvpwrvgnd_1 and dfxtp_1.
 
@@ -48,9 +52,10 @@ Layer numbers are read at import from the kit's KLayout layer properties (libs.t
 
 | Folder | Contents |
 |---|---|
-| dipsel/ | Python package: tech (layer map, rule table), layout (generator, frame), cells (placements), views (LEF writer), checks (device bins) |
+| dipsel/ | Python package: tech (layer map, rule table), layout (generator, frame), cells (placements), views (LEF writer), checks (device bins, relaxed deck, contacts) |
 | cells/ | hand-written CDL, one file per cell |
 | lef/ | LEF written by dipsel/views/lef.py, committed |
 | signoff/ | configuration, locked specification copy and pending list |
 | doc/ | design review table |
+| reports/ | contact exceptions, written by dipsel/checks/contacts.py |
 | tests/ | pytest, with cases/ (our inputs), fixtures/ (taken from elsewhere) and faults/ |
