@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from dipsel.tech import LAYERS, LayerMapError
+from dipsel.tech import LAYERS, LayerMapError, gds
 from dipsel.tech.rules import WIDTHS, RuleTableError, relaxed
 
 REPORT = Path("reports/contacts.md")
@@ -73,16 +73,7 @@ def flat(layout, cell, name):
 def load(path, name):
     """Layout units per um and the merged, flattened layers of one cell."""
     path = Path(path)
-    if not path.is_file():
-        raise ContactCheckError("GDS %s does not exist" % path)
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ContactCheckError("GDS %s cannot be read: %s" % (path, error)) from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise ContactCheckError("GDS %s has no cell %s" % (path, name))
+    layout, cell = gds.read_cell(path, name, ContactCheckError)
 
     for layer, what in UNRULED.items():
         if not flat(layout, cell, layer).is_empty():

@@ -5,10 +5,9 @@ from pathlib import Path
 import klayout.db as db
 
 from dipsel.layout.frame import HEIGHT, SITE_WIDTH
-from dipsel.tech import LAYERS
+from dipsel.tech import LAYERS, gds
 
 GRID = 0.005
-GDS_HEADER = b"\x00\x06\x00\x02"
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 RAILS = {"VPWR": "POWER", "VGND": "GROUND"}
 SUPPLY_LABELS = {"met1.label": ("VPWR", "VGND"), "nwell.label": ("VPB",), "pwell.label": ("VNB",)}
@@ -23,23 +22,7 @@ class LefError(RuntimeError):
 # READING
 
 def read_cell(gds_path, cell_name):
-    path = Path(gds_path)
-    if not path.is_file():
-        raise LefError("GDS file %s does not exist" % path)
-    with path.open("rb") as stream:
-        if stream.read(4) != GDS_HEADER:
-            raise LefError("%s is not a GDS stream (no HEADER record at the start)" % path)
-
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LefError("GDS file %s cannot be read: %s" % (path, error)) from None
-
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise LefError("GDS file %s has no cell %s" % (path, cell_name))
-    return layout, cell
+    return gds.read_cell(gds_path, cell_name, LefError)
 
 
 def shapes(layout, cell, name):

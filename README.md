@@ -15,7 +15,7 @@ DIPSEL is a library of radiation-aware pulsed latches and single-phase flip-flop
 
 Every cell has VPWR, VGND, VPB and VNB as in sky130_fd_sc_hd, is 2.72 um high and a whole number of 0.46 um sites wide, and carries no taps. Devices are sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt, at least 0.42 um wide.
 
-dipsel__plat_1 is 15 sites wide, 18.768 um2, beside 15.01 um2 (12 sites) for sky130_fd_sc_hd__dlxtp_1 (`make` at the first commit of this file; the width comes from the generator's compaction). It is a transmission-gate latch with a clocked feedback inverter and an output inverter. PULSE_B and D_B are made inside the cell.
+dipsel__plat_1 is 15 sites wide, 18.768 um2, beside 15.01 um2 (12 sites) for sky130_fd_sc_hd__dlxtp_1 (`make` at 022a556; the width comes from the generator's compaction). It is a transmission-gate latch with a clocked feedback inverter and an output inverter. PULSE_B and D_B are made inside the cell.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -42,7 +42,7 @@ The relaxed rules are in dipsel/tech/rules.toml. Each row gives the kit rule nam
 
 Two checks of our own read the GDS. dipsel/checks/relaxed.py writes a KLayout deck from the rule table (build/relaxed.drc) that runs every row at its relaxed value and lists each marker with rule and place in build/reports/relaxed.txt. dipsel/checks/contacts.py measures, for each overlap of two connected layers that holds a single cut, how many cuts it could hold. One that could hold two is a miss, and one that cannot is an exception listed with its reason in reports/contacts.md, which `make` regenerates. `python -m dipsel.checks.layout` runs both and prints relaxed_markers and contact_misses.
 
-The li1 rails and their mcons are shared with abutting sky130_fd_sc_hd cells and keep the kit's shapes, so the rail mcons sit in a 0.17 um li1 rail with no enclosure margin. Every mcon placed by a cell has the relaxed ct.4 enclosure of 0.01 um, but the relaxed deck marks the rail mcons (60 markers on plat_1, `make views` at the commit that added the deck), and the relaxed_rules row stays pending until the rails and the table agree.
+The li1 rails and their mcons are shared with abutting sky130_fd_sc_hd cells and keep the kit's shapes, so the rail mcons sit in a 0.17 um li1 rail with no enclosure margin. Every mcon placed by a cell has the relaxed ct.4 enclosure of 0.01 um, but the relaxed deck marks the rail mcons (60 markers on plat_1, `make views` at aebd1b9), and the relaxed_rules row stays pending until the rails and the table agree.
 
 Planted faults are patches in tests/faults/. lost_contact drops one licon of a p source strip and tight_spacing lets li1 gaps close to 0.18 um. tests/test_fault_copies.py applies each to a copy and shows that the kit's LVS match and DRC still pass while our checks mark them.
 
