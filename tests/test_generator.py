@@ -1,5 +1,3 @@
-import dataclasses
-
 import pytest
 
 from dipsel.cells import PLACEMENTS
@@ -108,3 +106,13 @@ def test_mcon_without_li1_of_its_net_is_refused():
 def test_unknown_reference_is_refused():
     with pytest.raises(PlacementError, match="does not exist"):
         compact(inverter(routes=[li1("Y", "s5.n s5.p")]))
+
+
+def test_side_of_a_whole_slot_is_refused():
+    with pytest.raises(PlacementError, match="has no break"):
+        compact(inverter(routes=[li1("Y", "s1R.n s1R.p")]))
+
+
+def test_broken_slot_needs_a_side():
+    with pytest.raises(PlacementError, match="name its side"):
+        Cell(PLAT_1).build().slot_x("s1")

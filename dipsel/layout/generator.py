@@ -1,6 +1,6 @@
 import math
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import gdsfactory as gf
 import klayout.db as db
@@ -222,7 +222,7 @@ class Cell:
         return self.extras.get(reference, 0.0)
 
     # REFERENCES
-    def slot_x(self, reference):
+    def slot_x(self, reference, routed=True):
         match = re.fullmatch(r"s(\d+)([LR]?)", reference)
         if not match:
             raise PlacementError("%s: '%s' is not a slot reference" % (self.placement.name, reference))
@@ -230,6 +230,10 @@ class Cell:
         last = len(self.columns)
         if index > last:
             raise PlacementError("%s: slot %s does not exist" % (self.placement.name, reference))
+        if side and index not in self.broken:
+            raise PlacementError("%s: slot s%d has no break, so %s names nothing" % (self.placement.name, index, reference))
+        if routed and not side and 0 < index < last and index in self.broken:
+            raise PlacementError("%s: slot s%d is broken, name its side as s%dL or s%dR" % (self.placement.name, index, index, index))
         inner = WIDTHS["poly"] / 2 + relaxed("licon.11") + WIDTHS["licon1"] / 2
         if index == 0:
             return round(self.columns[0] - inner - self.extra("s0"), 3)
@@ -282,7 +286,8 @@ class Cell:
                 for net, reference in pieces:
                     if net in self.placement.internal:
                         continue
-                    x = self.slot_x(reference)
+                    # a row left whole across the other row's break keeps its contact in the middle
+                    x = self.slot_x(reference, routed=False)
                     for y in licons:
                         self.add("licon1", net, x - licon / 2, y, x + licon / 2, y + licon)
                     low, high = strap
