@@ -58,3 +58,10 @@ def test_tight_spacing_passes_the_kit_drc_and_fails_ours(tmp_path):
 @pytest.mark.parametrize("patch", sorted(path.name for path in FAULTS.glob("*.patch")))
 def test_fault_patches_say_what_they_are(patch):
     assert (FAULTS / patch).read_text().startswith("deliberate test bug")
+
+
+@pytest.mark.parametrize("patch", sorted(path.name for path in FAULTS.glob("*.patch")))
+def test_fault_patches_apply_to_this_tree(patch):
+    check = subprocess.run(["patch", "-p1", "--dry-run", "--quiet", "-i", str(FAULTS / patch)],
+                           cwd=ROOT, capture_output=True, text=True)
+    assert check.returncode == 0, check.stdout + check.stderr

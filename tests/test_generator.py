@@ -116,3 +116,17 @@ def test_side_of_a_whole_slot_is_refused():
 def test_broken_slot_needs_a_side():
     with pytest.raises(PlacementError, match="name its side"):
         Cell(PLAT_1).build().slot_x("s1")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_one_gap_opens_by_its_largest_shortfall(order):
+    cell = Cell(PLAT_1).build()
+    middle = (cell.columns[2] + cell.columns[3]) / 2
+    found = [("li.3", middle, 0.012), ("poly.2", middle + 0.01, 0.031)][::order]
+    assert generator.gap_steps(cell, found) == {2: 0.035}
+
+
+def test_markers_outside_the_columns_move_the_end_contacts():
+    cell = Cell(PLAT_1).build()
+    found = [("li.3", cell.columns[0] - 0.1, 0.001), ("li.3", cell.columns[-1] + 0.1, 0.02)]
+    assert generator.gap_steps(cell, found) == {"s0": 0.005, "s%d" % len(cell.columns): 0.02}

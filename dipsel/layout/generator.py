@@ -430,6 +430,28 @@ class Cell:
         return found
 
 
+def gap_steps(cell, found):
+    """How far to open each gap or contact for one pass: the largest shortfall of the markers in it."""
+    steps = {}
+    last = len(cell.columns)
+    for rule, x, shortfall in found:
+        if x < cell.columns[0]:
+            key = "s0"
+        elif x > cell.columns[-1]:
+            key = "s%d" % last
+        else:
+            index = max(k for k, column in enumerate(cell.columns[:-1]) if column <= x)
+            key = index
+            if index + 1 in cell.broken:
+                if x < cell.slot_x("s%dL" % (index + 1)):
+                    key = "s%dL" % (index + 1)
+                elif x > cell.slot_x("s%dR" % (index + 1)):
+                    key = "s%dR" % (index + 1)
+        # markers in one gap do not add up, or the gap would open by their sum
+        steps[key] = max(steps.get(key, 0.0), max(GRID, snap_up(shortfall)))
+    return steps
+
+
 def compact(placement):
     """Open the layout at each relaxed-rule marker until none is left, or refuse the placement."""
     cell = Cell(placement).build()
@@ -438,24 +460,7 @@ def compact(placement):
         found = cell.markers()
         if not found:
             return cell
-        steps = {}
-        for rule, x, shortfall in found:
-            last = len(cell.columns)
-            if x < cell.columns[0]:
-                key = "s0"
-            elif x > cell.columns[-1]:
-                key = "s%d" % last
-            else:
-                index = max(k for k, column in enumerate(cell.columns[:-1]) if column <= x)
-                key = index
-                if index + 1 in cell.broken:
-                    if x < cell.slot_x("s%dL" % (index + 1)):
-                        key = "s%dL" % (index + 1)
-                    elif x > cell.slot_x("s%dR" % (index + 1)):
-                        key = "s%dR" % (index + 1)
-            # one step per gap and pass, the largest shortfall there, so that markers in one gap do not add up
-            steps[key] = max(steps.get(key, 0.0), max(GRID, snap_up(shortfall)))
-        for key, step in steps.items():
+        for key, step in gap_steps(cell, found).items():
             if isinstance(key, int):
                 widen[key] = round(widen[key] + step, 3)
             else:

@@ -56,6 +56,6 @@ Layer numbers are read at import from the kit's KLayout layer properties (libs.t
 | cells/ | hand-written CDL, one file per cell |
 | lef/ | LEF written by dipsel/views/lef.py, committed |
 | signoff/ | configuration, locked specification copy and pending list |
-| doc/ | design review table |
+| doc/ | design review table, CI step times |
 | reports/ | contact exceptions, written by dipsel/checks/contacts.py |
 | tests/ | pytest, with cases/ (our inputs), fixtures/ (taken from elsewhere) and faults/ |
