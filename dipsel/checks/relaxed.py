@@ -20,7 +20,6 @@ DERIVED = {
     "dlicon": "licon1 & diff",
     "plicon": "licon1 - diff",
 }
-RUNS = 1                              # KLayout runs per GDS; a time-out is a failure
 
 
 class RelaxedCheckError(RuntimeError):
