@@ -2,8 +2,11 @@ from pathlib import Path
 
 import pytest
 
+from dipsel.char import plans
 from dipsel.char.benches import BenchError, logical_lines, read_subckt
-from dipsel.char.ngspice import problems
+from dipsel.char.cells import cell
+from dipsel.char.ngspice import COMMAND_LIMIT, Session, SimulationError, problems
+from dipsel.char.waves import ramp_time
 
 CASES = Path(__file__).parent / "cases"
 LATCH = CASES / "char_latch.sp"
@@ -78,3 +81,20 @@ def test_eta0_note_is_let_through(line):
 ])
 def test_problem_is_caught(line):
     assert len(problems([ETA0, line, "No. of Data Rows : 2011"])) == 1
+
+
+# COMMAND LENGTH
+
+def test_session_refuses_a_command_past_the_buffer():
+    session = Session()
+    session.command("echo " + "x" * (COMMAND_LIMIT - len("echo ")))
+    with pytest.raises(SimulationError, match="longer than ngspice"):
+        session.command("echo " + "x" * (COMMAND_LIMIT + 1 - len("echo ")))
+
+
+def test_longest_stimulus_fits_the_buffer():
+    flop = cell("sky130_fd_sc_hd__dfxtp_1")
+    timing = plans.Timing(0.6e-9)
+    span = 2 * ramp_time(1.5e-9) + 2 * timing.clock_to_q + timing.settle
+    plan, _ = plans.constraints(flop, 1.95, 1.5e-9, 1.5e-9, timing, [span] * 4)
+    assert max(len(wave.alter("vin_clk")) for wave in plan.waves.values()) < COMMAND_LIMIT

@@ -23,6 +23,10 @@ HARMLESS = (
 )
 
 
+# libngspice copies each command into a 1024-byte buffer with strncpy, so a longer command is cut
+# without a terminating zero and runs with whatever follows it in memory. Such a command is refused.
+COMMAND_LIMIT = 1023
+
 # The wall-clock limit only stops a hung batch run; reaching it fails the run.
 BATCH_TIMEOUT = 600
 PRINTED = re.compile(r"^(\S+)\s*=\s*(\S+)$")
@@ -126,6 +130,9 @@ class Session:
             raise SimulationError("ngspice printed nothing about the circuit it loaded")
 
     def command(self, text):
+        if len(text.encode()) > COMMAND_LIMIT:
+            raise SimulationError("a command of %d characters is longer than ngspice's %d: '%s...'"
+                                  % (len(text.encode()), COMMAND_LIMIT, text[:60]))
         start = len(self.output)
         if self.library.ngSpice_Command(text.encode()) != 0:
             raise SimulationError("ngspice refused '%s'" % text)

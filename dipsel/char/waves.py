@@ -5,7 +5,7 @@ DELAY_LEVEL = 0.5
 SLEW_LOWER = 0.2
 SLEW_UPPER = 0.8
 
-RESOLUTION = 1e-15  # an edge that starts within this of the last point starts at it
+RESOLUTION = 2e-15  # an edge that starts within this of the last point starts at it
 
 
 class MeasureError(RuntimeError):
@@ -61,7 +61,9 @@ class Wave:
         return [value for point in self.points for value in point]
 
     def alter(self, source):
-        return "alter @%s[pwl] = [ %s ]" % (source, " ".join("%.9e" % value for value in self.pwl()))
+        # times in ps to 1 fs, to keep the command short (see COMMAND_LIMIT in ngspice.py)
+        return "alter @%s[pwl] = [ %s ]" % (source, " ".join("%.3fp %.6g" % (time * 1e12, level)
+                                                             for time, level in self.points))
 
 
 # MEASUREMENT
