@@ -40,8 +40,9 @@ First review
      - The budget is kept in core-minutes with a 2-core column. Transients are short, with
        adaptive steps under 5 ps and both data edges in one run. Constraint searches take
        10 steps from the neighbouring point, and Qcrit report runs stay out of the gated path.
-     - pending: characteriser and CI budget (step times from .ci/run, doc/ci_times.md,
-       2-core timing before each release)
+     - .ci/run prints each step's time and doc/ci_times.md keeps them. A characterisation
+       session takes 2.2 to 6.3 minutes, not the planned 1.5 (``make`` at a3f76c7). pending: a
+       2-core timing before each release
    * - R4
      - major
      - With D = 0.5 um, a drain 2.0 um away still collects about 13.5 fC of a 100 fC strike,
@@ -71,7 +72,9 @@ First review
        (median 25%), which sits at the bound for plain netlists.
      - dlxtp_1 and dfxtp_1 are characterised from netlists that ``signoff extract`` makes
        from the kit's layout, where the bound is 10%, and our cells are compared with those.
-     - pending: kit comparison, reference check in signoff/kitref.toml
+     - reference check of ``signoff run signoff/kitref.toml``, which passes at tt (median 6.5%).
+       The kit's own tables lie 11% and 20% from ngspice at ss and ff, so those two corners
+       stand in signoff/pending with their medians
    * - R8
      - major
      - A cut feedback gate left open in dplat_1 stops ngspice with a singular matrix, so the

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from dipsel.tech.layers import pdk_path
-from dipsel.views.comparison import ComparisonError, figures, main
+from dipsel.views.comparison import ComparisonError, figures, main, ratio
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -18,7 +18,7 @@ HAND_TABLE = {
     "D to Q delay, transparent (ps)": ("240.0", "300.0", "0.80"),
     "Enable to Q delay (ps)": ("200.0", "400.0", "0.50"),
     "Setup (ps)": ("100.0", "125.0", "0.80"),
-    "Hold (ps)": ("-30.0", "-20.0", "1.50"),
+    "Hold (ps)": ("-30.0", "-20.0", "n/a"),
     "Enable capacitance (fF)": ("4.00", "2.00", "2.00"),
     "Energy per write (fJ)": ("30.00", "25.00", "1.20"),
     "Leakage (pW)": ("8.00", "10.00", "0.80"),
@@ -177,3 +177,11 @@ def test_typical_liberty_beside_kit_liberty(tmp_path):
     assert list(found) == ["tt_025C_1v80"]
     assert list(found["tt_025C_1v80"]) == list(HAND_TABLE)
     assert found["tt_025C_1v80"]["Area (um2)"] == ("18.77", "15.01", "1.25")
+
+
+def test_ratio_only_of_two_positive_figures():
+    assert ratio(3.0, 2.0) == "1.50"
+    assert ratio(-30.0, -20.0) == "n/a"
+    assert ratio(-30.0, 20.0) == "n/a"
+    assert ratio(30.0, -20.0) == "n/a"
+    assert ratio(30.0, 0.0) == "n/a"

@@ -196,7 +196,8 @@ def femtofarads(value):
 
 
 def ratio(ours, kit):
-    if kit == 0:
+    # a ratio of two negative holds, or of a negative and a positive one, says nothing
+    if ours <= 0 or kit <= 0:
         return "n/a"
     return "%.2f" % (ours / kit)
 
@@ -243,7 +244,8 @@ def document(rows, run):
         "",
         "Table figures are read from each cell's own tables by position, at the %s input slew and the %s load for "
         "delays and output energy and at the %s related and %s constrained slew for constraints. The index values "
-        "at that point are given under each table. The ratio is the %s figure divided by the %s figure."
+        "at that point are given under each table. The ratio is the %s figure divided by the %s figure, given "
+        "where both are positive."
         % (slew, load, constraint, constraint, ours["cell"], kit["cell"]),
         "",
         "- Area is the Liberty area attribute.",

@@ -70,7 +70,9 @@ A pulsed latch is written as a latch. Its latch group has data_in D and enable P
 - Leakage is found for every reachable static state. A transient sets each state, and its node voltages become the nodesets of one DC operating point at gmin = 1e-15, which counts the power of every source at VDD. That operating point runs in a batch ngspice of its own, because a second circuit loaded into the same libngspice session took 31 to 59 s against 13 s for the first, in runs on this machine at tt.
 - Any ngspice error, warning or fatal model message fails the run with the cell, corner and table point. The only message let through is BSIM4's "Eta0 is negative" note, which some kit bins print at ss. An output that has not settled at the end of its wait gets the wait doubled, at most twice.
 
-The same characteriser runs on sky130_fd_sc_hd__dlxtp_1 and dfxtp_1, from netlists that `signoff extract signoff/kitref.toml` writes from the kit's layout, into lib/kitref__CORNER.lib. `signoff run signoff/kitref.toml` holds those tables to the kit's own with its reference check, whose bound for extracted netlists is a median error of 10%. This is the independent check of the characteriser. tests/test_second_simulation.py compares energy, leakage, pin capacitance, setup and hold of plat_1 with decks of its own, more tightly than signoff's re-simulation does. doc/comparison.md, written by dipsel/views/comparison.py, sets plat_1 beside dlxtp_1 at each corner.
+`make` at a3f76c7 ran the nine sessions (plat_1, dlxtp_1 and dfxtp_1 at three corners) in 376 s on this 8-core machine, 31 core-minutes in all. A session took 133 to 160 s for plat_1, 173 to 209 s for dlxtp_1 and 270 to 376 s for dfxtp_1, with about 200 transients each, the slow corner the longest.
+
+The same characteriser runs on sky130_fd_sc_hd__dlxtp_1 and dfxtp_1, from netlists that `signoff extract signoff/kitref.toml` writes from the kit's layout, into lib/kitref__CORNER.lib. `signoff run signoff/kitref.toml` holds those tables to the kit's own with its reference check, whose bound for extracted netlists is a median error of 10%. This is the independent check of the characteriser. It passes at tt with a median of 6.5%. At ss and ff the medians are 11.1% and 19.7%, with our tables faster than the kit's at ss and slower at ff, and signoff's own re-simulation of the kit's ss and ff tables on the same netlists shows the same bias, so those two corners carry no lib in signoff/kitref.toml and stand in signoff/pending with their figures. tests/test_second_simulation.py compares energy, leakage, pin capacitance, setup and hold of plat_1 with decks of its own, more tightly than signoff's re-simulation does. doc/comparison.md, written by dipsel/views/comparison.py, sets plat_1 beside dlxtp_1 at each corner. At tt (`make` at a3f76c7) plat_1 is 1.25 times the area of dlxtp_1, its PULSE to Q delay is 0.69 times the GATE to Q delay of dlxtp_1 at 10 ps and 2.5 fF, its setup is 0.97 times, its enable pin has 2.1 times the capacitance and a write takes 0.67 times the energy. Its hold of -107 ps against -25 ps means that D may change up to 107 ps before the trailing edge of PULSE and still be held. Note that plat_1 still has a minimum output inverter, not the kit's drive-1 stage.
 
 ## Layout of the repository
 
