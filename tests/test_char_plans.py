@@ -2,9 +2,9 @@ import pytest
 
 from dipsel.char import plans
 from dipsel.char.benches import NS
-from dipsel.char.cells import CONSTRAINT_SLEWS, cell
-from dipsel.char.characterise import CharacteriseError, internal_power, worst
-from dipsel.char.waves import ramp_time
+from dipsel.char.cells import CONSTRAINT_SLEWS, cell, corners
+from dipsel.char.characterise import CharacteriseError, Point, internal_power, main, worst
+from dipsel.char.waves import MeasureError, ramp_time
 
 VDD = 1.8
 LATCH = cell("dipsel__plat_1")
@@ -167,3 +167,28 @@ def test_internal_power_by_hand():
     assert rise[1][0] == pytest.approx(0.1 - 2e-6 - 0.0162 - 0.004)
     assert fall[0][0] == pytest.approx(0.05 - 1e-6 - 0.0162 - 0.001)
     assert fall[1][1] == pytest.approx(0.2 - 1e-6 - 0.0324 - 0.003)
+
+
+# FAILURES NAME THEIR POINT
+
+def test_failure_names_cell_corner_and_point():
+    corner = corners()["ss_100C_1v60"]
+    with pytest.raises(CharacteriseError, match=r"^dipsel__plat_1 at ss_100C_1v60, D to Q at slew 0.5 ns: no rising"):
+        with Point(LATCH, corner, "D to Q at slew 0.5 ns"):
+            raise MeasureError("no rising crossing of 0.8 V between 1 and 2 s")
+
+
+def test_missing_netlist_fails_before_ngspice_starts(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    status = main(["dipsel__plat_1", "tt_025C_1v80", "--netlist", str(tmp_path / "absent.spice"),
+                   "--out", str(tmp_path / "out.json")])
+    assert status == 1
+    assert "netlist %s does not exist" % (tmp_path / "absent.spice") in capsys.readouterr().err
+    assert not (tmp_path / "out.json").exists()
+
+
+def test_unknown_corner_fails(tmp_path, capsys):
+    status = main(["dipsel__plat_1", "tt_125C_1v80", "--netlist", str(tmp_path / "absent.spice"),
+                   "--out", str(tmp_path / "out.json")])
+    assert status == 1
+    assert "corner tt_125C_1v80 is not in the specification" in capsys.readouterr().err

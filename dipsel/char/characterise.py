@@ -234,6 +234,9 @@ def characterise(cell, corner, netlist, folder, session=None):
     # ngspice's BSIM4 parameter check writes bsim4v5.out into the working folder, so work in the run folder
     folder = Path(folder).resolve()
     netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise CharacteriseError("%s at %s: netlist %s does not exist (signoff extract writes it)"
+                                % (cell.name, corner.name, netlist))
     folder.mkdir(parents=True, exist_ok=True)
     os.chdir(folder)
     session = session or Session()

@@ -1,14 +1,28 @@
 # CI times
 
-CI must end within 60 minutes on whatever machine runs it, so each step of `.ci/run` prints its time. The figures below come from `bash .ci/run` at 247284d on a clean clone with an empty HOME, on this 8-core machine. No 2-core run has been timed yet.
+CI must end within 60 minutes on whatever machine runs it, so each step of `.ci/run` prints its time. The figures below come from `bash .ci/run` at 8d6364a on a clean clone with an empty HOME, on this 8-core machine.
 
 | Step | Seconds |
 |---|---|
-| apt packages (make, patch) | 3 |
-| venv from requirements.txt | 61 |
-| layouts, LEF, relaxed deck and contact report | 8 |
-| pytest, including the two fault copies | 62 |
-| `signoff run signoff/dipsel.toml`, with the lost_contact fault | 34 |
-| total | 168 |
+| apt packages (make, patch) | 7 |
+| venv from requirements.txt | 115 |
+| layouts, LEF, relaxed deck and contact report | 14 |
+| characterisation, 3 cells by 3 corners, 8 sessions at once | 338 |
+| pytest, including the two fault copies and the second simulations | 130 |
+| `signoff run signoff/dipsel.toml`, with the lost_contact fault | 62 |
+| `signoff run signoff/kitref.toml` | 14 |
+| total | 680 |
 
-Characterisation, the strike and pulse benches and the block flow are not built yet, so none of their budget is spent.
+## Characterisation
+
+Each session is one cell at one corner, with about 200 transients. In the same run they took these times, while eight ran at once.
+
+| Cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| dipsel__plat_1 | 117 s | 142 s | 106 s |
+| sky130_fd_sc_hd__dlxtp_1 | 144 s | 172 s | 151 s |
+| sky130_fd_sc_hd__dfxtp_1 | 262 s | 330 s | 234 s |
+
+That is 27.6 core-minutes for the nine sessions, or 1.8 to 5.5 core-minutes a session, against the 1.5 of the plan's budget. The flip-flop takes longest, because it has 24 devices against 14 in plat_1 and each of its constraint tests first stores a value through a clock edge of its own, so its transients are longer. Most of the time goes into the 110 or so transients of the setup and hold searches (9 grid points, 2 ends and 10 bisection steps each), because every transient steps at 5 ps or less through its quiet stretches as well as its edges.
+
+No 2-core run has been timed yet. Estimated from these figures, the nine sessions would take about 14 minutes on 2 cores.
