@@ -41,8 +41,8 @@ First review
        adaptive steps under 5 ps and both data edges in one run. Constraint searches take
        10 steps from the neighbouring point, and Qcrit report runs stay out of the gated path.
      - .ci/run prints each step's time and doc/ci_times.md keeps them. A characterisation
-       session takes 1.8 to 5.5 core-minutes, not the planned 1.5, and the whole CI run 680 s on
-       8 cores (``.ci/run`` at 8d6364a). pending: a 2-core timing before each release
+       session takes 1.8 to 5.5 core-minutes, not the planned 1.5. The whole CI run took 680 s
+       on 8 cores (``.ci/run`` at 8d6364a) and 1259 s on 2 (``taskset -c 0,1`` at 96060ab)
    * - R4
      - major
      - With D = 0.5 um, a drain 2.0 um away still collects about 13.5 fC of a 100 fC strike,

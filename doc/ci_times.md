@@ -25,4 +25,6 @@ Each session is one cell at one corner, with about 200 transients. In the same r
 
 That is 27.6 core-minutes for the nine sessions, or 1.8 to 5.5 core-minutes a session, against the 1.5 of the plan's budget. The flip-flop takes longest, because it has 24 devices against 14 in plat_1 and each of its constraint tests first stores a value through a clock edge of its own, so its transients are longer. Most of the time goes into the 110 or so transients of the setup and hold searches (9 grid points, 2 ends and 10 bisection steps each), because every transient steps at 5 ps or less through its quiet stretches as well as its edges.
 
-No 2-core run has been timed yet. Estimated from these figures, the nine sessions would take about 14 minutes on 2 cores.
+## Two cores
+
+`taskset -c 0,1 bash .ci/run` at 96060ab, on a clean clone with an empty HOME, passed in 1259 s. Characterisation took 893 s with two sessions at once, pytest 129 s, the signoff runs of dipsel and kitref 76 s and 17 s, and the venv 126 s. The sessions took 119 to 151 s for plat_1, 126 to 203 s for dlxtp_1 and 207 to 351 s for dfxtp_1.
