@@ -1,7 +1,4 @@
-import math
-import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -9,7 +6,7 @@ from string import Template
 
 import pytest
 
-from dipsel.char.ngspice import BATCH_TIMEOUT, MODELS, problems
+from dipsel.char.ngspice import MODELS, SimulationError, run_deck
 from dipsel.tech.layers import pdk_path
 from dipsel.views import libparse
 from dipsel.views.libparse import LibertyParseError
@@ -33,8 +30,6 @@ UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1nW"}
 
 STORED_ZERO = "D&!PULSE&!Q"
 OTHER_ZERO = "!D&!PULSE&!Q"
-
-MEASURED = re.compile(r"^(\S+)\s*=\s*(\S+)")
 
 
 class SecondSimulationError(RuntimeError):
@@ -181,47 +176,11 @@ def wanted(text):
     return names
 
 
-def read_output(text, status, names, where):
-    found = problems(text.splitlines())
-    if status != 0:
-        found.append("ngspice exited with status %d" % status)
-    if found:
-        raise SecondSimulationError("%s: %s" % (where, "; ".join(dict.fromkeys(found))))
-
-    values = {}
-    for line in text.splitlines():
-        match = MEASURED.match(line.strip())
-        if not match or match.group(1).lower() not in names:
-            continue
-        name = match.group(1).lower()
-        if name in values:
-            raise SecondSimulationError("%s printed %s twice" % (where, name))
-        try:
-            values[name] = float(match.group(2))
-        except ValueError:
-            raise SecondSimulationError("%s printed '%s', which is no number" % (where, line.strip())) from None
-        if not math.isfinite(values[name]):
-            raise SecondSimulationError("%s printed '%s'" % (where, line.strip()))
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise SecondSimulationError("%s printed no value for %s" % (where, ", ".join(missing)))
-    return values
-
-
 def simulate(text, folder, program="ngspice"):
-    folder = Path(folder)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    (folder / "deck.sp").write_text(text)
     try:
-        done = subprocess.run([program, "-b", "deck.sp"], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
-                              stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                              text=True, errors="replace", timeout=BATCH_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise SecondSimulationError("ngspice in %s did not finish" % folder) from None
-    except OSError as error:
-        raise SecondSimulationError("ngspice could not be started: %s" % error) from None
-    (folder / "deck.out").write_text(done.stdout)
-    return read_output(done.stdout, done.returncode, wanted(text), folder / "deck.sp")
+        return run_deck(text, folder, wanted(text), program)
+    except SimulationError as error:
+        raise SecondSimulationError(str(error)) from None
 
 
 def run(name, folder):

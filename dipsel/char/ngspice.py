@@ -1,4 +1,5 @@
 import ctypes
+import math
 import os
 import re
 import subprocess
@@ -29,7 +30,7 @@ COMMAND_LIMIT = 1023
 
 # The wall-clock limit only stops a hung batch run; reaching it fails the run.
 BATCH_TIMEOUT = 600
-PRINTED = re.compile(r"^(\S+)\s*=\s*(\S+)$")
+PRINTED = re.compile(r"^(\S+)\s*=\s*(\S+)")
 
 
 class SimulationError(RuntimeError):
@@ -158,14 +159,15 @@ class Session:
 
 
 
-def batch(lines, folder, names, program="ngspice"):
-    """Run a deck in ngspice's batch mode in folder, print names after its analyses and return them."""
+def run_deck(text, folder, names, program="ngspice"):
+    """Run a deck in ngspice's batch mode in folder and return the values it prints as "name = number"
+    for each of names. Any problem line, a non-zero exit, or a value that is missing, printed twice
+    or not a finite number fails the run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    deck = lines[:-1] if lines and lines[-1].lower() == ".end" else list(lines)
-    deck += [".control", "op"] + ["print %s" % name for name in names] + [".endc", ".end"]
-    (folder / "deck.sp").write_text("\n".join(deck) + "\n")
+    (folder / "deck.sp").write_text(text)
+    where = folder / "deck.sp"
     try:
         done = subprocess.run([program, "-b", "deck.sp"], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
                               stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
@@ -175,20 +177,35 @@ def batch(lines, folder, names, program="ngspice"):
     except OSError as error:
         raise SimulationError("ngspice could not be started: %s" % error) from None
     (folder / "deck.out").write_text(done.stdout)
+
     found = problems(done.stdout.splitlines())
     if done.returncode != 0:
         found.append("ngspice exited with status %d" % done.returncode)
     if found:
-        raise SimulationError("%s/deck.sp: %s" % (folder, "; ".join(dict.fromkeys(found))))
+        raise SimulationError("%s: %s" % (where, "; ".join(dict.fromkeys(found))))
+
     values = {}
     for line in done.stdout.splitlines():
         match = PRINTED.match(line.strip())
-        if match and match.group(1).lower() in names:
-            try:
-                values[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                raise SimulationError("%s/deck.sp printed '%s', which is no number" % (folder, line.strip())) from None
+        if not match or match.group(1).lower() not in names:
+            continue
+        name = match.group(1).lower()
+        if name in values:
+            raise SimulationError("%s printed %s twice" % (where, name))
+        try:
+            values[name] = float(match.group(2))
+        except ValueError:
+            raise SimulationError("%s printed '%s', which is no number" % (where, line.strip())) from None
+        if not math.isfinite(values[name]):
+            raise SimulationError("%s printed '%s'" % (where, line.strip()))
     missing = [name for name in names if name not in values]
     if missing:
-        raise SimulationError("%s/deck.sp printed no value for %s" % (folder, ", ".join(missing)))
+        raise SimulationError("%s printed no value for %s" % (where, ", ".join(missing)))
     return values
+
+
+def batch(lines, folder, names, program="ngspice"):
+    """An operating point of the deck in lines, in a batch ngspice of its own, with names printed after it."""
+    deck = lines[:-1] if lines and lines[-1].lower() == ".end" else list(lines)
+    deck += [".control", "op"] + ["print %s" % name for name in names] + [".endc", ".end"]
+    return run_deck("\n".join(deck) + "\n", folder, names, program)
