@@ -19,9 +19,9 @@ CHAR_SOURCES := $(wildcard dipsel/char/*.py) signoff/dipsel.limits.toml
 LIBS := $(foreach corner,$(CORNERS),build/lib/dipsel__$(corner).lib build/lib/kitref__$(corner).lib)
 VERILOG := $(foreach cell,$(CELLS),build/verilog/$(cell).v)
 
-.PHONY: all views extract characterise libraries test pytest signoff clean
+.PHONY: all views check release extract characterise libraries test pytest signoff clean
 
-all: views characterise
+all: check characterise
 	cp build/lef/*.lef lef/
 	cp build/reports/contacts.md reports/contacts.md
 	cp build/lib/*.lib lib/
@@ -38,8 +38,17 @@ views: build/views.done
 
 build/views.done: $(VENV)/installed $(CELLS_SOURCES)
 	$(PYTHON) -m dipsel.build --gds build/gds --lef build/lef
-	$(PYTHON) -m dipsel.checks.layout --gds build/gds --report build/reports/contacts.md
 	touch $@
+
+# LAYOUT GATE
+# Relaxed rules and contacts of every cell against the layout limits and the dipsel-own:layout rows.
+check: views
+	$(PYTHON) -m dipsel.checks.layout --gds build/gds --reports build/reports
+
+release: views characterise
+	$(PYTHON) -m dipsel.checks.layout --gds build/gds --reports build/reports --release
+	signoff run signoff/dipsel.toml --release
+	signoff run signoff/kitref.toml --release
 
 # EXTRACTION
 extract: $(foreach cell,$(CELLS) $(KIT_CELLS),build/extracted/$(cell).spice)
@@ -76,13 +85,13 @@ build/verilog/%.v: build/lib/dipsel__$(TYPICAL).lib dipsel/views/verilog.py
 
 # CHECKS
 # make test builds into build/ only, so that signoff compares the committed views with fresh ones
-test: characterise pytest signoff
+test: characterise pytest check signoff
 
 pytest: $(VENV)/installed views extract
 	@start=$$(date +%s); $(PYTHON) -m pytest -q; status=$$?; \
 	echo "=== pytest took $$(( $$(date +%s) - start )) s"; exit $$status
 
-signoff: views characterise
+signoff: check characterise
 	@start=$$(date +%s); signoff run signoff/dipsel.toml; status=$$?; \
 	echo "=== signoff run of dipsel took $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); signoff run signoff/kitref.toml; status=$$?; \

@@ -141,7 +141,7 @@ schematic netlist, because the cells involved are not drawn yet. The decks are i
        adjacent pairs upset the cell this way, and single strikes do not
        (review5_dice_pairs.sp).
      - Each adjacent pair, the p drain of a node at 0 with the n drain of its successor at 1,
-       joins the pair, partner and separation checks in both stored states. The separation
+       joins the pair, partner and separation checks in both stored states (narrowed by R14). The separation
        check measures across diffusion types, so such drains sit 2.0 um apart in any direction.
      - pending: spec rows dplat_adjacent_pair and dice_adjacent_pair in signoff/dipsel.toml,
        strike tool and separation check
@@ -157,3 +157,62 @@ schematic netlist, because the cells involved are not drawn yet. The decks are i
        0.9 VPWR or more), go into Liberty and the datasheet.
      - pending: spec rows pulse_clock_phases and pulse4_clock_phases in signoff/dipsel.toml,
        pulse bench and characteriser
+
+Review of the supply tabs and the layout gate
+=============================================
+
+This review read a change of the plan that moved the three geometry rules out of signoff's spec
+rows and settled the ct.4 conflict at the rails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 35 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R13
+     - blocker
+     - A li1 pad around a rail mcon reaches 0.095 um past the rail's centre line, 0.16 um from
+       the signal li1 of a mirrored kit cell in the next row (li.3). Moving the mcon inward
+       merges it with the next row's rail mcon (ct.1).
+     - No mcon in the rail band. VPWR and VGND reach the met1 rails through met1 tabs over the
+       supply straps, each mcon 0.295 um from the rail's centre line (the relaxed ct.2 to the
+       kit's rail mcons), with two tabs or more per rail. The upper met1 lane moved to
+       1.905 um, below the VPWR tabs. VGND tabs go only where no route runs on the lower lane.
+     - signoff's abutment check (``signoff run signoff/dipsel.toml``), ``make check`` at 0
+       relaxed markers for plat_1, and the tab tests of tests/test_generator.py
+   * - R14
+     - major
+     - Only half of the adjacent opposite-value pairs are sensitive: a pair upsets only where
+       A at 0 gates B's pfet and B at 1 gates A's nfet. Checking every adjacent pair forbids
+       good layouts, and a bench built on node numbering fails on a CDL numbered the other way.
+     - The pairs come from the CDL's gate connections. Those pairs are struck and measured,
+       and the reverse pairs are struck as a control that must not upset.
+     - pending: strike tool, separation check, dplat_adjacent_pair and dice_adjacent_pair
+   * - R15
+     - major
+     - signoff reads only rows of its configuration's name, so ``signoff run --release`` can
+       pass while a dipsel-own:layout row is listed.
+     - ``make release`` runs the layout gate with ``--release``, which refuses every
+       dipsel-own:layout row, before ``signoff run --release``.
+     - tests/test_layout_gate.py (release with listed rows fails, release with none passes)
+   * - R16
+     - major
+     - One pending key per rule hides every new miss: with 60 ct.4 markers listed under one
+       key, the tight_spacing patch adds li.3 markers and the gate still passes.
+     - Rows are keyed by cell and rule with the exact count. The gate fails on an unlisted
+       miss, on a count that differs from its row and on a row under which nothing fails.
+     - tests/test_layout_gate.py (one above and one below a row, unlisted, stale, in both
+       orders of two cells), and the tight_spacing and lost_contact faults under
+       ``signoff run``
+   * - R17
+     - minor
+     - signoff does not simulate min_pulse_width pin attributes, and the own row only shows
+       that the pulse survives at the stated value, so a value twice too large passes.
+     - Minimum pulse widths are timing groups of timing_type min_pulse_width, which signoff
+       simulates at the value and 30% short of it. The own row also requires the pulse to be
+       cut at 0.7 times the stated value.
+     - pending: pgen_1, its Liberty and the pulse bench (pulse_clock_phases)

@@ -26,7 +26,6 @@ EDGES = [
     "hvtp edges",
     "nsdm top",
     "psdm bottom",
-    "rail mcons",
 ]
 
 # A frame constant moved by one grid step, and the edge that must then differ
@@ -41,8 +40,6 @@ SHIFTS = [
     ("HVTP_TOP", "hvtp edges"),
     ("NSDM_TOP", "nsdm top"),
     ("PSDM_BOTTOM", "psdm bottom"),
-    ("RAIL_MCON_OFFSET", "rail mcons"),
-    ("MCON", "rail mcons"),
 ]
 FRAME_LAYERS = ["areaid.standardc", "met1.drawing", "mcon.drawing", "nwell.drawing",
                 "hvtp.drawing", "nsdm.drawing", "psdm.drawing"]
@@ -105,17 +102,7 @@ def frame_edges(tap, flop):
         "areaid outline": (outline, one_bbox(flop, "areaid.standardc")),
     }
 
-    rails = []
-    mcons = []
-    for cell in (tap, flop):
-        crossing = {}
-        for layer in ("met1.drawing", "mcon.drawing"):
-            crossing[layer] = [box for box in cell[layer]
-                               if any(box[1] < y < box[3] for y in (0.0, height))]
-        rails.append(crossing["met1.drawing"])
-        mcons.append(crossing["mcon.drawing"])
-    edges["met1 rails"] = tuple(rails)
-    edges["rail mcons"] = tuple(mcons)
+    edges["met1 rails"] = tuple(rail_boxes(cell, "met1.drawing", height) for cell in (tap, flop))
 
     wells = [one_bbox(cell, "nwell.drawing") for cell in (tap, flop)]
     widths = [one_bbox(cell, "areaid.standardc")[2] for cell in (tap, flop)]
@@ -128,6 +115,10 @@ def frame_edges(tap, flop):
     edges["nsdm top"] = extent(flop, "nsdm.drawing")[3]
     edges["psdm bottom"] = extent(flop, "psdm.drawing")[1]
     return edges
+
+
+def rail_boxes(cell, layer, height):
+    return [box for box in cell[layer] if any(box[1] < y < box[3] for y in (0.0, height))]
 
 
 def differences(kit, ours):
@@ -200,3 +191,19 @@ def test_frame_without_nwell_fails(tmp_path):
 
     with pytest.raises(AssertionError, match="nwell"):
         frame_edges(tap, drawn_frame(tmp_path, FLOP_SITES))
+
+
+def test_frame_draws_no_mcon_on_the_rails(tmp_path):
+    drawn = drawn_frame(tmp_path, FLOP_SITES)
+    assert drawn["mcon.drawing"] == []
+
+
+def test_kit_rail_mcons_have_the_stated_half_height():
+    tap, flop = read_cells(pdk_path(KIT_GDS), [TAP, FLOP])
+    for cell in (tap, flop):
+        mcons = rail_boxes(cell, "mcon.drawing", frame.HEIGHT)
+        assert mcons, "%s has no rail mcons" % cell["name"]
+        halves = {round((box[3] - box[1]) / 2, 3) for box in mcons}
+        centres = {round((box[3] + box[1]) / 2, 3) for box in mcons}
+        assert halves == {frame.KIT_RAIL_MCON_HALF}
+        assert centres == {0.0, frame.HEIGHT}

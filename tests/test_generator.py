@@ -1,7 +1,7 @@
 import pytest
 
 from dipsel.cells import PLACEMENTS
-from dipsel.layout import generator
+from dipsel.layout import frame, generator
 from dipsel.layout.generator import Cell, PlacementError, Stack, compact, li1, parse_row
 
 PLAT_1 = PLACEMENTS["dipsel__plat_1"]
@@ -13,8 +13,9 @@ def plat_1():
 
 
 def inverter(**changes):
+    """Two fingers, so that each rail has two supply strips for its tabs."""
     fields = dict(
-        name="inverter", p="VPWR [A] Y", n="VGND [A] Y", pads="L",
+        name="inverter", p="VPWR [A] Y [A] VPWR", n="VGND [A] Y [A] VGND", pads="L -", bridges=((0, 1, "N"),),
         routes=[li1("Y", "s1.n s1.p")], pins={"A": "c0.L", "Y": "s1.L"},
         directions={"A": "INPUT", "Y": "OUTPUT"},
     )
@@ -44,8 +45,12 @@ def test_device_widths_just_inside_and_past_the_contact_rows():
 
 def test_two_licons_from_063_um():
     assert len(Stack(0.42, 0.63).p_licons) == 2
-    assert len(Stack(0.42, 0.625).p_licons) == 1
     assert len(Stack(0.42, 0.63).n_licons) == 1
+
+
+def test_one_licon_p_strap_cannot_reach_the_upper_lane():
+    with pytest.raises(PlacementError, match="VPWR tabs"):
+        Stack(0.42, 0.625)
 
 
 # PLACEMENT
@@ -67,27 +72,27 @@ def test_one_gap_narrowed_by_a_grid_step_is_caught(plat_1):
 def test_small_inverter_builds():
     cell = compact(inverter())
     assert cell.markers() == []
-    assert cell.sites == 3
+    assert cell.sites == 5
 
 
 def test_split_columns_are_refused():
     with pytest.raises(PlacementError, match="split columns"):
-        Cell(inverter(n="VGND [B] Y"))
+        Cell(inverter(n="VGND [B] Y [A] VGND"))
 
 
 def test_pad_list_must_match_columns():
     with pytest.raises(PlacementError, match="pads"):
-        Cell(inverter(pads="L U"))
+        Cell(inverter(pads="L"))
 
 
 def test_row_must_end_in_contact():
     with pytest.raises(PlacementError, match="contacted strip"):
-        Cell(inverter(p="VPWR [A] X", internal=("X",)))
+        Cell(inverter(p="VPWR [A] Y [A] X", internal=("X",)))
 
 
 def test_a_short_that_no_gap_can_open_is_refused(monkeypatch):
     monkeypatch.setattr(generator, "ROUNDS", 5)
-    crossing = inverter(routes=[li1("Y", "s1.n s1.p"), li1("A", "s1.L s0.L")])
+    crossing = inverter(routes=[li1("Y", "s1.n s1.p"), li1("A", "s1.L c0.L")])
     with pytest.raises(PlacementError, match="short li1"):
         compact(crossing)
 
@@ -105,7 +110,7 @@ def test_mcon_without_li1_of_its_net_is_refused():
 
 def test_unknown_reference_is_refused():
     with pytest.raises(PlacementError, match="does not exist"):
-        compact(inverter(routes=[li1("Y", "s5.n s5.p")]))
+        compact(inverter(routes=[li1("Y", "s7.n s7.p")]))
 
 
 def test_side_of_a_whole_slot_is_refused():
@@ -130,3 +135,84 @@ def test_markers_outside_the_columns_move_the_end_contacts():
     cell = Cell(PLAT_1).build()
     found = [("li.3", cell.columns[0] - 0.1, 0.001), ("li.3", cell.columns[-1] + 0.1, 0.02)]
     assert generator.gap_steps(cell, found) == {"s0": 0.005, "s%d" % len(cell.columns): 0.02}
+
+# DEVICE WIDTHS
+@pytest.mark.parametrize("row, width, fits", [
+    ("n", 0.61, True), ("n", 0.615, False), ("p", 0.95, True), ("p", 0.955, False),
+])
+def test_widest_devices_inside_the_kit_implants_and_well(row, width, fits):
+    stack = Stack(0.42, 0.63)
+    if fits:
+        bottom, top = stack.diffusion(row, width)
+        assert round(top - bottom, 3) == width
+    else:
+        with pytest.raises(PlacementError, match="nsd.5a" if row == "n" else "psd.5a"):
+            stack.diffusion(row, width)
+
+
+def test_narrower_device_than_its_row_is_refused():
+    with pytest.raises(PlacementError, match="narrower"):
+        Stack(0.42, 0.63).licons("p", 0.5)
+
+
+def test_plat_1_output_stage_widths(plat_1):
+    assert plat_1.widths["n"][5:] == [0.61, 0.61]
+    assert plat_1.widths["p"][5:] == [0.95, 0.95]
+    assert [len(plat_1.stack.licons(row, width)) for row, width in (("n", 0.61), ("p", 0.95))] == [1, 2]
+
+
+def test_width_change_without_a_break_is_refused():
+    with pytest.raises(PlacementError, match="changes width"):
+        Cell(inverter(widths={1: (0.61, 0.95)}, pads="L -"))
+
+
+def test_pad_on_a_wide_column_is_refused():
+    with pytest.raises(PlacementError, match="no room for a gate contact"):
+        Cell(inverter(widths={0: (0.61, 0.95), 1: (0.61, 0.95)}))
+
+
+def test_break_pad_needs_a_break():
+    placement = inverter(break_pads=(("b1", "A", "L"),))
+    with pytest.raises(PlacementError, match="no break"):
+        compact(placement)
+
+
+@pytest.mark.parametrize("pad", [("s1", "A", "L"), ("b1", "A", "M"), ("b0", "A", "L")])
+def test_garbled_break_pads_are_refused(pad):
+    with pytest.raises(PlacementError, match="break pad"):
+        Cell(inverter(break_pads=(pad,)))
+
+
+# SUPPLY TABS
+def test_tabs_keep_relaxed_ct2_to_the_kit_rail_mcons(plat_1):
+    reach = frame.KIT_RAIL_MCON_HALF + generator.relaxed("ct.2")
+    tabs = [(net, y) for net, x, y in plat_1.mcon_points if net in ("VPWR", "VGND")]
+    assert tabs
+    for net, y in tabs:
+        edge = y - generator.WIDTHS["mcon"] / 2 if net == "VGND" else frame.HEIGHT - y - generator.WIDTHS["mcon"] / 2
+        assert edge == pytest.approx(reach, abs=1e-9)
+
+
+def test_plat_1_has_two_tabs_per_rail_and_none_under_a_route(plat_1):
+    tabs = [(net, x) for net, x, y in plat_1.mcon_points if net in ("VPWR", "VGND")]
+    assert sum(net == "VPWR" for net, x in tabs) >= 2
+    assert sum(net == "VGND" for net, x in tabs) >= 2
+    # the D_B route on the lower lane runs over the VGND strip s2, which therefore has no tab
+    assert ("VGND", plat_1.slot_x("s2")) not in tabs
+
+
+def test_upper_lane_clears_the_vpwr_tabs(plat_1):
+    lane_top = plat_1.stack.y["M3"] + generator.WIRE["met1"] / 2
+    assert plat_1.stack.tab_end["VPWR"] - lane_top >= generator.relaxed("m1.2") - 1e-9
+
+
+def test_one_supply_strip_per_rail_is_refused():
+    single = inverter(p="VPWR [A] Y", n="VGND [A] Y", pads="L", bridges=())
+    with pytest.raises(PlacementError, match="at least two are needed"):
+        compact(single)
+
+
+def test_no_mcon_in_the_rail_band(plat_1):
+    rail_band = [(net, y) for net, x, y in plat_1.mcon_points
+                 if min(y, frame.HEIGHT - y) < frame.LI_RAIL_HALF + generator.WIDTHS["mcon"]]
+    assert rail_band == []

@@ -233,10 +233,20 @@ def test_width_not_whole_sites(tmp_path):
         lef_text(gds, cell_name, {"A": "INPUT"})
 
 
-def test_pin_shorted_to_rail(tmp_path):
+def vgnd_tab(component, x):
+    """A supply strap joining the li1 rail, with its mcon and met1 tab up from the VGND rail."""
+    rect(component, "li1.drawing", x - 0.095, 0.00, x + 0.095, 0.60)
+    rect(component, "mcon.drawing", x - 0.085, 0.295, x + 0.085, 0.465)
+    rect(component, "met1.drawing", x - 0.125, 0.00, x + 0.125, 0.535)
+
+
+# the frame has no rail mcons, so a li1 rail reaches the met1 rail only through a tab, its own or another
+@pytest.mark.parametrize("tab_x", [0.50, 1.10])
+def test_pin_shorted_to_rail_through_a_tab(tmp_path, tab_x):
     def shorted(component):
         pin_a(component)
         rect(component, "li1.drawing", 0.40, 0.00, 0.60, 0.60)
+        vgnd_tab(component, tab_x)
 
     gds, cell_name = build(tmp_path, shorted)
     with pytest.raises(LefError, match="pin A is connected to VGND"):

@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from dipsel.tech import LAYERS, LayerMapError, gds
+from dipsel.tech.limits import LayoutLimitsError, limit
 from dipsel.tech.rules import WIDTHS, RuleTableError, relaxed
 
 REPORT = Path("reports/contacts.md")
@@ -241,6 +242,10 @@ def check(gds, cells):
     """(misses, exceptions) over the cells, each read from GDS/CELL.gds."""
     if not cells:
         raise ContactCheckError("no cell to check")
+    try:
+        least = limit("contacts", "least_cuts")
+    except LayoutLimitsError as error:
+        raise ContactCheckError(str(error)) from None
     misses, exceptions = [], []
     for name in cells:
         try:
@@ -248,9 +253,9 @@ def check(gds, cells):
         except RuleTableError as error:
             raise ContactCheckError(str(error)) from None
         for finding in found:
-            if finding.held != 1:
+            if finding.held >= least:
                 continue
-            (misses if finding.capacity >= 2 else exceptions).append(finding)
+            (misses if finding.capacity >= least else exceptions).append(finding)
     order = [kind.name for kind in KINDS]
     key = lambda finding: (finding.cell, order.index(finding.kind), finding.y, finding.x)
     return sorted(misses, key=key), sorted(exceptions, key=key)

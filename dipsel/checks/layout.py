@@ -1,22 +1,153 @@
 import argparse
+import re
 import sys
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
 
 from dipsel.cells import PLACEMENTS
 from dipsel.checks import contacts, relaxed
+from dipsel.tech.limits import LAYOUT_LIMITS, LayoutLimitsError, limit
+
+PREFIX = "dipsel-own:layout:"
+ROW = re.compile(r"^dipsel-own:layout:(?P<cell>[^/\s]+)/(?P<rule>\S+)\s*=\s*(?P<count>\d+)(?:\s+(?P<reason>\S.*))?$")
+CONTACTS = "contacts"             # the rule name under which a cell's contact misses are listed
 
 
+class GateError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Row:
+    cell: str
+    rule: str
+    count: int
+    line: int
+
+
+# PENDING ROWS
+def read_rows(path):
+    """The dipsel-own:layout rows of a pending list, keyed by (cell, rule)."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise GateError("pending list %s does not exist" % path) from None
+    rows = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = line.strip()
+        if not line.startswith(PREFIX):
+            continue
+        match = ROW.match(line)
+        if not match or not match.group("reason"):
+            raise GateError("%s:%d: a layout row must read '%sCELL/RULE = COUNT reason', found '%s'"
+                            % (path, number, PREFIX, line))
+        key = (match.group("cell"), match.group("rule"))
+        if key in rows:
+            raise GateError("%s:%d: %s/%s is listed twice" % (path, number, *key))
+        rows[key] = Row(key[0], key[1], int(match.group("count")), number)
+    return rows
+
+
+# JUDGEMENT
+def judge(counts, limits, rows, release=False):
+    """Problems of a set of figures against the pending rows.
+
+    counts maps (cell, rule) to the count found, limits maps each rule to the most it may reach
+    unlisted, and rows are the pending rows. An empty list passes the gate.
+    """
+    problems = []
+    for (cell, rule), count in sorted(counts.items()):
+        row = rows.get((cell, rule))
+        if count > limits[rule] and row is None:
+            problems.append("%s/%s: %d found and not listed in the pending list" % (cell, rule, count))
+        elif row is not None and count != row.count:
+            if count <= limits[rule]:
+                problems.append("%s/%s: listed at %d, but nothing fails (%d found); remove the row"
+                                % (cell, rule, row.count, count))
+            else:
+                problems.append("%s/%s: %d found, the pending row lists %d" % (cell, rule, count, row.count))
+    for key, row in sorted(rows.items()):
+        if key not in counts:
+            problems.append("%s/%s: listed at %d, but no check of this gate gives that figure; remove the row"
+                            % (key[0], key[1], row.count))
+    if release:
+        problems += ["%s/%s: release refuses every listed layout miss (%d)" % (row.cell, row.rule, row.count)
+                     for key, row in sorted(rows.items())]
+    return problems
+
+
+# CHECKS
+def measure(cells, gds, reports):
+    """Counts per (cell, rule), with every relaxed rule of the table and the contact misses of each cell."""
+    reports = Path(reports)
+    reports.mkdir(parents=True, exist_ok=True)
+    deck = reports.parent / "relaxed.drc"
+    deck.write_text(relaxed.deck_text())
+    counts, lines = {}, []
+    with tempfile.TemporaryDirectory() as folder:
+        for cell in cells:
+            path = Path(gds) / (cell + ".gds")
+            if not path.is_file():
+                raise GateError("there is no layout %s" % path)
+            for rule in relaxed.RULES:
+                counts[(cell, rule)] = 0
+            for rule, x, y in relaxed.check(path, cell, deck, folder):
+                counts[(cell, rule)] = counts.get((cell, rule), 0) + 1
+                lines.append("%s %s (%.3f, %.3f)" % (cell, rule, x, y))
+    (reports / "relaxed.txt").write_text("".join(line + "\n" for line in lines))
+
+    misses, exceptions = contacts.check(gds, cells)
+    contacts.write_report(reports / "contacts.md", gds, cells, misses, exceptions)
+    for cell in cells:
+        counts[(cell, CONTACTS)] = sum(1 for miss in misses if miss.cell == cell)
+    return counts
+
+
+def figures(cells, counts):
+    """The lines that make check prints: each cell's totals, then every rule that has markers."""
+    lines = []
+    for cell in cells:
+        markers = sum(count for (name, rule), count in counts.items() if name == cell and rule != CONTACTS)
+        lines.append("%s relaxed_markers %d" % (cell, markers))
+        lines.append("%s contact_misses %d" % (cell, counts[(cell, CONTACTS)]))
+        lines += ["%s %s %d" % (cell, rule, count) for (name, rule), count in sorted(counts.items())
+                  if name == cell and rule != CONTACTS and count]
+    return lines
+
+
+# ENTRY POINT
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dipsel.checks.layout")
     parser.add_argument("cells", nargs="*", help="cells to check (default: every placement)")
     parser.add_argument("--gds", default="build/gds")
-    parser.add_argument("--report", default="build/reports/contacts.md")
+    parser.add_argument("--reports", default="build/reports")
+    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--limits", default=str(LAYOUT_LIMITS))
+    parser.add_argument("--release", action="store_true", help="refuse every listed layout miss")
     args = parser.parse_args(argv)
     cells = args.cells or sorted(PLACEMENTS)
+    try:
+        limits = {rule: limit("relaxed", "max_markers", args.limits) for rule in relaxed.RULES}
+        limits[CONTACTS] = limit("contacts", "max_misses", args.limits)
+        rows = read_rows(args.pending)
+        if args.cells:
+            rows = {key: row for key, row in rows.items() if key[0] in cells}
+        counts = measure(cells, args.gds, args.reports)
+    except (GateError, LayoutLimitsError, relaxed.RelaxedCheckError, contacts.ContactCheckError) as error:
+        print("layout gate: %s" % error, file=sys.stderr)
+        return 1
 
-    # node separation is not printed until a DICE cell and its check exist, so its row cannot pass by default
-    failed = relaxed.main(["--gds", args.gds, "--deck", "build/relaxed.drc", *cells])
-    failed |= contacts.main(["--gds", args.gds, "--report", args.report, *cells])
-    return 1 if failed else 0
+    for line in figures(cells, counts):
+        print(line)
+    print("relaxed_markers = %d" % sum(count for (cell, rule), count in counts.items() if rule != CONTACTS))
+    print("contact_misses = %d" % sum(count for (cell, rule), count in counts.items() if rule == CONTACTS))
+    problems = judge(counts, limits, rows, args.release)
+    for problem in problems:
+        print("layout gate: %s" % problem)
+    print("layout gate: %s" % ("FAIL" if problems else "pass"))
+    return 1 if problems else 0
 
 
 if __name__ == "__main__":

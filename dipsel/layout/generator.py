@@ -39,9 +39,11 @@ class Placement:
     pins: dict
     directions: dict
     internal: tuple = ()              # strips left without contacts (series nodes)
-    bridges: tuple = ()               # (first column, last column, row) joined in poly
+    bridges: tuple = ()               # (first column, last column, row N, P or M) joined in poly
     wn: float = 0.42
     wp: float = 0.63
+    widths: dict = None               # column -> (wn, wp) for devices wider than the rows
+    break_pads: tuple = ()            # (bN, net, L or U) gate contacts in the break of slot N
 
 
 @dataclass
@@ -98,36 +100,45 @@ class Stack:
 
     def __init__(self, wn, wp):
         licon = WIDTHS["licon1"]
+        self.wn, self.wp = wn, wp
         end_cap = relaxed("poly.8")
         self.n_bottom = snap_up(end_cap + relaxed("poly.2") / 2)
         self.n_top = round(self.n_bottom + wn, 3)
+        # straps of signal strips keep li.3 to the li1 rails
+        self.strap_low = round(frame.LI_RAIL_HALF + relaxed("li.3"), 3)
+        self.strap_high = round(frame.HEIGHT - self.strap_low, 3)
         # the top licon sits at the strip edge, so the strip stops where its strap keeps li.3 to the VPWR rail
-        strap_top = frame.HEIGHT - frame.LI_RAIL_HALF - relaxed("li.3")
-        self.p_top = round(min(frame.HEIGHT - self.n_bottom, strap_top - relaxed("li.5") + relaxed("licon.5a")), 3)
+        self.p_top = round(min(frame.HEIGHT - self.n_bottom, self.strap_high - relaxed("li.5") + relaxed("licon.5a")), 3)
         self.p_bottom = round(self.p_top - wp, 3)
 
-        self.n_licons = self.licon_stack(self.n_bottom, self.n_top)
-        self.p_licons = self.licon_stack(self.p_bottom, self.p_top)
         self.rows = {
             "L": round(self.n_top + relaxed("licon.14") + licon / 2, 3),
             "U": round(self.p_bottom - relaxed("licon.9+psd.5a") - licon / 2, 3),
         }
+        self.n_licons = self.licons("n", wn)
+        self.p_licons = self.licons("p", wp)
         bridge = relaxed("poly.4") + WIDTHS["poly"] / 2
         self.bridges = {"N": round(self.n_top + bridge, 3), "P": round(self.p_bottom - bridge, 3)}
         pad_gap = (self.rows["U"] - self.rows["L"]) - licon - 2 * relaxed("licon.8a")
         if pad_gap < 0:
             raise PlacementError("wn %.3f and wp %.3f leave no room for two gate contact rows (licon.14, licon.9+psd.5a, licon.8a)" % (wn, wp))
 
-        self.n_strap = (self.n_licons[0] - relaxed("li.5"), self.n_licons[-1] + licon + relaxed("li.5"))
-        self.p_strap = (self.p_licons[0] - relaxed("li.5"), self.p_licons[-1] + licon + relaxed("li.5"))
-        mcon_half = WIDTHS["mcon"] / 2
-        rail_gap = relaxed("li.3") + frame.LI_RAIL_HALF
-        if self.n_strap[0] < rail_gap - 1e-9 or self.p_strap[1] > frame.HEIGHT - rail_gap + 1e-9:
-            raise PlacementError("strips of %s leave less than li.3 to the li1 rail" % ((wn, wp),))
+        self.n_strap = self.strap(self.n_licons)
+        self.p_strap = self.strap(self.p_licons)
 
+        # Supply tabs: the mcon keeps the relaxed ct.2 to the rail mcons of the mirrored kit row, and its
+        # met1 hangs from the rail past it by m1.5, because its sides hold only m1.4.
+        mcon_half = WIDTHS["mcon"] / 2
+        reach = frame.KIT_RAIL_MCON_HALF + relaxed("ct.2") + mcon_half
+        self.tab_y = {"VGND": round(reach, 3), "VPWR": round(frame.HEIGHT - reach, 3)}
+        self.tab_end = {"VGND": round(reach + mcon_half + relaxed("m1.5"), 3),
+                        "VPWR": round(frame.HEIGHT - reach - mcon_half - relaxed("m1.5"), 3)}
+
+        # The upper lane runs below the VPWR tabs. The lower lane cannot clear the VGND tabs, because its
+        # mcons land on n straps, so VGND tabs go only where no route runs along it.
         wire_half = WIRE["met1"] / 2
         low = frame.RAIL_HALF + relaxed("m1.2") + wire_half
-        high = frame.HEIGHT - low
+        high = self.tab_end["VPWR"] - relaxed("m1.2") - wire_half
         self.y = {
             "n": round(sum(self.n_strap) / 2, 3),
             "p": round(sum(self.p_strap) / 2, 3),
@@ -140,16 +151,52 @@ class Stack:
         }
         if self.y["M0"] + mcon_half + relaxed("ct.4") > self.n_strap[1] + 1e-9:
             raise PlacementError("n strips of %.3f um hold no mcon clear of the met1 rail (m1.2)" % wn)
+        if self.y["M3"] - mcon_half - relaxed("ct.4") < self.p_strap[0] - 1e-9:
+            raise PlacementError("p strips of %.3f um hold no mcon clear of the VPWR tabs (m1.2)" % wp)
 
-    @staticmethod
-    def licon_stack(bottom, top):
+    def diffusion(self, row, width):
+        """(bottom, top) of a device of this width in row n or p, inside the frame's implants and well."""
+        if row == "n":
+            bottom, top = self.n_bottom, round(self.n_bottom + width, 3)
+            limit = min(frame.NSDM_TOP - relaxed("nsd.5a"), frame.NWELL_BOTTOM - relaxed("difftap.9"))
+            if top > limit + 1e-9:
+                raise PlacementError("an n device of %.3f um reaches %.3f um, past %.3f um (nsd.5a, difftap.9)"
+                                     % (width, top, limit))
+            return bottom, top
+        # wider p devices give up the top licon row and reach the end-cap limit, as n devices do at the bottom
+        top = self.p_top if width <= self.wp + 1e-9 else round(frame.HEIGHT - self.n_bottom, 3)
+        bottom = round(top - width, 3)
+        limit = max(frame.PSDM_BOTTOM + relaxed("psd.5a"), frame.NWELL_BOTTOM + relaxed("difftap.8"))
+        if bottom < limit - 1e-9:
+            raise PlacementError("a p device of %.3f um reaches %.3f um, past %.3f um (psd.5a, difftap.8)"
+                                 % (width, bottom, limit))
+        return bottom, top
+
+    def licons(self, row, width):
+        """Licon bottoms of a strip of this width, centred in the diffusion and clear of the rails."""
+        if (row == "n" and width < self.wn - 1e-9) or (row == "p" and width < self.wp - 1e-9):
+            raise PlacementError("a %.3f um device is narrower than its row" % width)
         licon, space, margin = WIDTHS["licon1"], relaxed("licon.2"), relaxed("licon.5a")
-        count = int((top - bottom - 2 * margin + space) // (licon + space) + 1e-9)
+        bottom, top = self.diffusion(row, width)
+        # diffusion licons also keep licon.4 to the npc band around the gate contact rows
+        npc = licon / 2 + relaxed("licon.9") + relaxed("licon.4")
+        low = max(bottom + margin, self.strap_low + relaxed("li.5"))
+        high = min(top - margin, self.strap_high - relaxed("li.5"))
+        if row == "p":
+            low = max(low, self.rows["U"] + npc)
+        else:
+            high = min(high, self.rows["L"] - npc)
+        count = int((high - low + space) // (licon + space) + 1e-9)
         if count < 1:
-            raise PlacementError("a %.3f um strip holds no licon (licon.5a)" % (top - bottom))
+            raise PlacementError("a %.3f um strip holds no licon (licon.5a, li.5, li.3)" % width)
         height = count * licon + (count - 1) * space
         first = snap((bottom + top - height) / 2)
+        first = min(max(first, snap_up(low)), round(high - height, 3))
         return [round(first + index * (licon + space), 3) for index in range(count)]
+
+    @staticmethod
+    def strap(licons):
+        return (round(licons[0] - relaxed("li.5"), 3), round(licons[-1] + WIDTHS["licon1"] + relaxed("li.5"), 3))
 
 
 WIRE = {"li1": WIDTHS["li1_under_mcon"], "met1": WIDTHS["mcon"] + 2 * relaxed("m1.4")}
@@ -201,6 +248,30 @@ class Cell:
                 if len(end) != 1 or end[0] in placement.internal:
                     raise PlacementError("%s: a row must end in a contacted strip" % placement.name)
 
+        # DEVICE WIDTHS
+        widths = dict(placement.widths or {})
+        if any(not isinstance(index, int) or not 0 <= index < len(self.gates) for index in widths):
+            raise PlacementError("%s: widths name columns %s of %d" % (placement.name, sorted(widths), len(self.gates)))
+        self.widths = {"n": [widths.get(index, (placement.wn, placement.wp))[0] for index in range(len(self.gates))],
+                       "p": [widths.get(index, (placement.wn, placement.wp))[1] for index in range(len(self.gates))]}
+        for index in widths:
+            if pads[index] != "-":
+                raise PlacementError("%s: column %d is wider than its rows and has no room for a gate contact"
+                                     % (placement.name, index))
+        # a strip keeps one width, so wide devices sit between breaks or at the row ends
+        for row, slots in (("n", self.n_slots), ("p", self.p_slots)):
+            for index in range(1, len(self.gates)):
+                if len(slots[index]) == 1 and self.widths[row][index - 1] != self.widths[row][index]:
+                    raise PlacementError("%s: the %s row changes width at slot s%d without a break"
+                                         % (placement.name, row, index))
+        self.break_pads = {}
+        for reference, net, pad in placement.break_pads:
+            match = re.fullmatch(r"b(\d+)", reference)
+            if not match or not 0 < int(match.group(1)) < len(self.gates) or pad not in ("L", "U"):
+                raise PlacementError("%s: break pad %s at %s must name a slot between columns as bN, row L or U"
+                                     % (placement.name, reference, pad))
+            self.break_pads[reference] = (int(match.group(1)), net, pad)
+
         # extras push an end or break contact away from its own gate; widen opens a gap as a whole
         self.base = base_gaps(self.p_slots, self.n_slots, placement.internal)
         self.widen = list(widen or [0.0] * len(self.base))
@@ -217,6 +288,7 @@ class Cell:
         self.sites = math.ceil(round(self.width / frame.SITE_WIDTH, 6))
         self.shapes = {}                  # layer -> list of (net, box)
         self.mcon_points = []
+        self.rail_strips = []             # (net, x) of each supply strip, where tabs may go
 
     def extra(self, reference):
         return self.extras.get(reference, 0.0)
@@ -252,7 +324,17 @@ class Cell:
             if index >= len(self.columns):
                 raise PlacementError("%s: column %s does not exist" % (self.placement.name, reference))
             return self.columns[index]
+        if reference in self.break_pads:
+            return self.break_pad_x(reference)
         return self.slot_x(reference)
+
+    def break_pad_x(self, reference):
+        """A break pad keeps li.3 to the strap of the strip right of the break."""
+        index = self.break_pads[reference][0]
+        if index not in self.broken:
+            raise PlacementError("%s: slot s%d has no break for pad %s" % (self.placement.name, index, reference))
+        clearance = WIRE["li1"] / 2 + relaxed("li.3") + WIDTHS["licon1"] / 2 + relaxed("li.5")
+        return round(self.slot_x("s%dR" % index) - clearance, 3)
 
     def point(self, text):
         parts = text.lstrip("*").split(".")
@@ -265,69 +347,111 @@ class Cell:
         box = db.Box(round(min(x0, x1) / DBU), round(min(y0, y1) / DBU), round(max(x0, x1) / DBU), round(max(y0, y1) / DBU))
         self.shapes.setdefault(layer, []).append((net, box))
 
-    def draw_rows(self):
-        stack = self.stack
-        licon = WIDTHS["licon1"]
+    def slot_width(self, row, index, side=""):
+        """Device width of the strip a slot belongs to."""
+        widths = self.widths[row]
+        return widths[index] if index == 0 or side == "R" else widths[index - 1]
+
+    def draw_diffusion(self, row, slots):
+        """One diffusion box per strip, from end contact to end contact or break."""
         end = WIDTHS["poly"] / 2 + END
-        for row, slots, (bottom, top), licons, strap in (
-            ("p", self.p_slots, (stack.p_bottom, stack.p_top), stack.p_licons, stack.p_strap),
-            ("n", self.n_slots, (stack.n_bottom, stack.n_top), stack.n_licons, stack.n_strap),
-        ):
-            last = len(slots) - 1
-            start = self.columns[0] - end - self.extra("s0")
+        last = len(slots) - 1
+        left = self.columns[0] - end - self.extra("s0")
+        for index in range(1, last + 1):
+            if index == last:
+                right = self.columns[-1] + end + self.extra("s%d" % last)
+            elif len(slots[index]) == 2:
+                right = self.columns[index - 1] + end + self.extra("s%dL" % index)
+            else:
+                continue
+            bottom, top = self.stack.diffusion(row, self.widths[row][index - 1])
+            self.add("diff", None, left, bottom, right, top)
+            if index < last:
+                left = self.columns[index] - end - self.extra("s%dR" % index)
+
+    def draw_rows(self):
+        licon = WIDTHS["licon1"]
+        for row, slots in (("p", self.p_slots), ("n", self.n_slots)):
+            self.draw_diffusion(row, slots)
             for index, slot in enumerate(slots):
-                pieces = []
                 if len(slot) == 2:
-                    self.add("diff", None, start, bottom, self.columns[index - 1] + end + self.extra("s%dL" % index), top)
-                    start = self.columns[index] - end - self.extra("s%dR" % index)
-                    pieces = [(slot[0], "s%dL" % index), (slot[1], "s%dR" % index)]
+                    pieces = [(slot[0], "s%dL" % index, "L"), (slot[1], "s%dR" % index, "R")]
                 else:
-                    pieces = [(slot[0], "s%d" % index)]
-                for net, reference in pieces:
+                    pieces = [(slot[0], "s%d" % index, "")]
+                for net, reference, side in pieces:
                     if net in self.placement.internal:
                         continue
                     # a row left whole across the other row's break keeps its contact in the middle
                     x = self.slot_x(reference, routed=False)
+                    licons = self.stack.licons(row, self.slot_width(row, index, side))
                     for y in licons:
                         self.add("licon1", net, x - licon / 2, y, x + licon / 2, y + licon)
-                    low, high = strap
+                    low, high = self.stack.strap(licons)
                     if net == RAILS[row]:
                         low, high = (low, frame.HEIGHT) if row == "p" else (0.0, high)
+                        self.rail_strips.append((net, x))
                     elif net in RAILS.values():
                         raise PlacementError("%s: %s strip in the %s row" % (self.placement.name, net, row))
                     half = WIRE["li1"] / 2
                     self.add("li1", net, x - half, low, x + half, high)
-            self.add("diff", None, start, bottom, self.columns[-1] + end + self.extra("s%d" % last), top)
 
     def draw_gates(self):
         stack = self.stack
         half = WIDTHS["poly"] / 2
         cap = relaxed("poly.8")
         licon = WIDTHS["licon1"]
-        for x, net, pad in zip(self.columns, self.gates, self.pads):
-            self.add("poly", net, x - half, stack.n_bottom - cap, x + half, stack.p_top + cap)
-            if pad == "-":
-                continue
+        pads = []
+        for index, (x, net, pad) in enumerate(zip(self.columns, self.gates, self.pads)):
+            bottom = stack.diffusion("n", self.widths["n"][index])[0]
+            top = stack.diffusion("p", self.widths["p"][index])[1]
+            self.add("poly", net, x - half, bottom - cap, x + half, top + cap)
+            if pad != "-":
+                pads.append((net, x, pad))
+        pads += [(net, self.break_pad_x(reference), pad) for reference, (index, net, pad) in self.break_pads.items()]
+        for net, x, pad in pads:
             y = stack.rows[pad]
             self.add("poly", net, x - licon / 2 - relaxed("licon.8"), y - licon / 2 - relaxed("licon.8a"),
                      x + licon / 2 + relaxed("licon.8"), y + licon / 2 + relaxed("licon.8a"))
             self.add("licon1", net, x - licon / 2, y - licon / 2, x + licon / 2, y + licon / 2)
             self.add("li1", net, x - licon / 2 - relaxed("li.5"), y - WIRE["li1"] / 2,
                      x + licon / 2 + relaxed("li.5"), y + WIRE["li1"] / 2)
-        for first, last, row in self.placement.bridges:
-            net = self.gates[first]
-            if any(self.gates[index] != net for index in range(first, last + 1)):
-                raise PlacementError("%s: bridge %d-%d joins gates of other nets" % (self.placement.name, first, last))
-            if row not in stack.bridges:
-                raise PlacementError("%s: bridge row %s is not N or P" % (self.placement.name, row))
-            y = stack.bridges[row]
-            self.add("poly", net, self.columns[first] - half, y - half, self.columns[last] + half, y + half)
 
-        rows = [stack.rows[pad] for pad in self.pads if pad != "-"]
+        for first, last, row in self.placement.bridges:
+            ends = []
+            for end in (first, last):
+                if isinstance(end, int) and 0 <= end < len(self.gates):
+                    ends.append((self.columns[end], end, self.gates[end]))
+                elif end in self.break_pads:
+                    index, net, pad = self.break_pads[end]
+                    ends.append((self.break_pad_x(end), index, net))
+                else:
+                    raise PlacementError("%s: bridge end %r is neither a column nor a break pad" % (self.placement.name, end))
+            (x0, first_column, net), (x1, last_column, last_net) = ends
+            covered = [index for index, x in enumerate(self.columns) if x0 - 1e-9 <= x <= x1 + 1e-9]
+            if last_net != net or any(self.gates[index] != net for index in covered):
+                raise PlacementError("%s: bridge %s-%s joins gates of other nets" % (self.placement.name, first, last))
+            if row == "M":
+                y = self.middle_bridge()
+            elif row in stack.bridges:
+                y = stack.bridges[row]
+            else:
+                raise PlacementError("%s: bridge row %s is not N, P or M" % (self.placement.name, row))
+            self.add("poly", net, x0 - half, y - half, x1 + half, y + half)
+
+        rows = [stack.rows[pad] for net, x, pad in pads]
         if rows:
             margin = relaxed("licon.9")
             self.add("npc", None, 0, min(rows) - licon / 2 - margin, self.sites * frame.SITE_WIDTH,
                      max(rows) + licon / 2 + margin)
+
+    def middle_bridge(self):
+        """y of a poly bridge between the widest n and p devices, keeping poly.4 to both."""
+        n_top = max(self.stack.diffusion("n", width)[1] for width in self.widths["n"])
+        p_bottom = min(self.stack.diffusion("p", width)[0] for width in self.widths["p"])
+        if p_bottom - n_top < WIDTHS["poly"] + 2 * relaxed("poly.4") - 1e-9:
+            raise PlacementError("%s: no room for a poly bridge between %.3f and %.3f um (poly.4)"
+                                 % (self.placement.name, n_top, p_bottom))
+        return snap((n_top + p_bottom) / 2)
 
     def draw_routes(self):
         for route in self.placement.routes:
@@ -364,13 +488,39 @@ class Cell:
             self.add("li1", net, 0, y - frame.LI_RAIL_HALF, width, y + frame.LI_RAIL_HALF)
             self.add("met1", net, 0, y - frame.RAIL_HALF, width, y + frame.RAIL_HALF)
 
+    def draw_tabs(self):
+        """A met1 tab with one mcon on each supply strip that no route of another net comes near."""
+        half, mcon = WIRE["met1"] / 2, WIDTHS["mcon"] / 2
+        space = round(relaxed("m1.2") / DBU)
+        routes = [(net, box) for net, box in self.shapes.get("met1", []) if net not in RAILS.values()]
+        for rail in RAILS.values():
+            placed = 0
+            for net, x in self.rail_strips:
+                if net != rail:
+                    continue
+                y, end = self.stack.tab_y[rail], self.stack.tab_end[rail]
+                line = frame.HEIGHT if rail == "VPWR" else 0.0
+                tab = db.Box(round((x - half) / DBU), round(min(end, line) / DBU),
+                             round((x + half) / DBU), round(max(end, line) / DBU))
+                if any(not (tab.enlarged(space - 1, space - 1) & box).empty() for other, box in routes):
+                    continue
+                self.add("met1", rail, x - half, min(end, line), x + half, max(end, line))
+                self.add("mcon", rail, x - mcon, y - mcon, x + mcon, y + mcon)
+                self.mcon_points.append((rail, x, y))
+                placed += 1
+            if placed < 2:
+                raise PlacementError("%s: %s has %d supply tabs clear of the routes, at least two are needed"
+                                     % (self.placement.name, rail, placed))
+
     def build(self):
         self.shapes = {}
         self.mcon_points = []
+        self.rail_strips = []
         self.draw_rails()
         self.draw_rows()
         self.draw_gates()
         self.draw_routes()
+        self.draw_tabs()
         return self
 
     # RELAXED CHECK
@@ -459,7 +609,7 @@ def compact(placement):
     for _ in range(ROUNDS):
         found = cell.markers()
         if not found:
-            return cell
+            return shrink(placement, cell)
         for key, step in gap_steps(cell, found).items():
             if isinstance(key, int):
                 widen[key] = round(widen[key] + step, 3)
@@ -468,6 +618,32 @@ def compact(placement):
         cell = Cell(placement, widen, extras).build()
     rules = sorted({rule for rule, x, shortfall in cell.markers()})
     raise PlacementError("%s cannot meet %s after %d passes" % (placement.name, ", ".join(rules), ROUNDS))
+
+
+def shrink(placement, cell):
+    """Close each opening again, one grid step at a time, where no marker comes back.
+
+    Openings fixed in the same pass can overshoot, because markers in one gap also move the contacts
+    beside it, so a gap may end wider than any marker needs.
+    """
+    widen, extras = list(cell.widen), dict(cell.extras)
+    keys = [index for index in range(len(widen))] + sorted(extras)
+    for key in keys:
+        for _ in range(ROUNDS):
+            trial_widen, trial_extras = list(widen), dict(extras)
+            if isinstance(key, int):
+                if trial_widen[key] < GRID - 1e-9:
+                    break
+                trial_widen[key] = round(trial_widen[key] - GRID, 3)
+            else:
+                if trial_extras[key] < GRID - 1e-9:
+                    break
+                trial_extras[key] = round(trial_extras[key] - GRID, 3)
+            trial = Cell(placement, trial_widen, trial_extras).build()
+            if trial.markers():
+                break
+            widen, extras, cell = trial_widen, trial_extras, trial
+    return cell
 
 
 # GDS

@@ -2,8 +2,9 @@ import math
 import tomllib
 from pathlib import Path
 
+from dipsel.tech.limits import LayoutLimitsError, limit
+
 TABLE = Path(__file__).with_name("rules.toml")
-GRID = 0.005
 
 
 class RuleTableError(RuntimeError):
@@ -11,9 +12,13 @@ class RuleTableError(RuntimeError):
 
 
 def relax(kit):
-    """Kit minimum plus 10%, at least 0.010 um, rounded up to the 0.005 um grid."""
-    raw = kit + max(0.1 * kit, 0.010)
-    return round(math.ceil(round(raw / GRID, 6)) * GRID, 3)
+    """Kit minimum plus the locked margin, at least the locked least step, rounded up to the locked grid."""
+    try:
+        margin, least, grid = (limit("relaxed", key) for key in ("margin", "least_um", "grid_um"))
+    except LayoutLimitsError as error:
+        raise RuleTableError(str(error)) from None
+    raw = kit + max(margin * kit, least)
+    return round(math.ceil(round(raw / grid, 6)) * grid, 3)
 
 
 def load(path=TABLE):

@@ -1,0 +1,2 @@
+[relaxed
+margin = 0.10
