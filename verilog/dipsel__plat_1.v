@@ -24,11 +24,11 @@ module dipsel__plat_1 (Q, D, PULSE
     buf (Q, state);
 
     specify
-        (D => Q) = (0.1769, 0.2562);
-        (posedge PULSE => (Q +: D)) = (0.1561, 0.2062);
-        $setuphold(negedge PULSE, posedge D, 0.1147, -0.1074);
-        $setuphold(negedge PULSE, negedge D, 0.1931, -0.1803);
-        $width(posedge PULSE, 0.1429);
+        (D => Q) = (0.1761, 0.2681);
+        (posedge PULSE => (Q +: D)) = (0.1560, 0.2132);
+        $setuphold(negedge PULSE, posedge D, 0.1201, -0.1056);
+        $setuphold(negedge PULSE, negedge D, 0.2092, -0.1994);
+        $width(posedge PULSE, 0.1554);
     endspecify
 endmodule
 `endcelldefine

@@ -15,7 +15,9 @@ DIPSEL is a library of radiation-aware pulsed latches and single-phase flip-flop
 
 Every cell has VPWR, VGND, VPB and VNB as in sky130_fd_sc_hd, is 2.72 um high and a whole number of 0.46 um sites wide, and carries no taps. Devices are sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt, at least 0.42 um wide.
 
-dipsel__plat_1 is 15 sites wide, 18.768 um2, beside 15.01 um2 (12 sites) for sky130_fd_sc_hd__dlxtp_1 (`make` at 022a556; the width comes from the generator's compaction). It is a transmission-gate latch with a clocked feedback inverter and an output inverter. PULSE_B and D_B are made inside the cell.
+dipsel__plat_1 is a transmission-gate latch with a clocked feedback inverter and an output inverter. PULSE_B and D_B are made inside the cell. It is 15 sites wide, 18.768 um2, beside 15.01 um2 (12 sites) for sky130_fd_sc_hd__dlxtp_1 (`make views` at a2c522b; the width comes from the generator's compaction).
+
+Its output inverter is the widest single-finger stage that fits inside the kit's implant and well edges at the relaxed values: pfet 0.95 um and nfet 0.61 um, against the 1.0 um and 0.65 um of dlxtp_1's output. The kit draws its n diffusion to 0.885 um, 0.13 um under the n implant edge at 1.015 um, and its p diffusion from 1.485 um, 0.18 um inside the n-well. The relaxed nsd.5a (0.14 um) and difftap.8 (0.20 um), with the poly end caps at the cell edges, leave 0.61 um and 0.95 um. A second finger would be below the 0.42 um model bin in the n row and costs a site. The forward inverter S to S_B has the same size, because both share one diffusion strip, and its gates take S through a poly bridge from a contact in the break beside them. At 160 fF, where the output stage alone sets the edge, Q slews 1780 ps rising and 753 ps falling at tt against 1693 and 683 ps for dlxtp_1 (`make` at a2c522b, lib/kitref__tt_025C_1v80.lib). At 3.4 fF the slews are 70.3 and 72.9 ps against 54.1 and 30.5 ps, because Q is driven from the storage node S, whose edges come through the write gate, while dlxtp_1 drives its output from a forward inverter. That miss stands in signoff/pending.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -28,7 +30,7 @@ dipsel__plat_1 is 15 sites wide, 18.768 um2, beside 15.01 um2 (12 sites) for sky
 Two commands:
 
     make          # builds every view into build/ and writes the committed LEF, Liberty, Verilog and comparison
-    make test     # characterisation into build/, pytest, then signoff run of signoff/dipsel.toml and signoff/kitref.toml
+    make test     # characterisation into build/, pytest, the layout gate, then signoff run of signoff/dipsel.toml and signoff/kitref.toml
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice, Magic, Netgen and KLayout, Python 3.11, and the sky130A kit under `$PDK_ROOT` (default /opt/pdk). `make` creates a venv in .venv from requirements.txt. gdsfactory is pinned to 9.45.0 because that is the last release served for the machine's Python 3.11.
 
@@ -38,13 +40,20 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 
 Each cell is a short placement in dipsel/cells/: the device order in the p and n rows, the net of each diffusion strip, the gate contact row of each column and the li1 and met1 routes by slot and row. The generator in dipsel/layout/ turns it into geometry with gdsfactory. It places the columns at their smallest pitch, runs its own spacing checks at the relaxed values and opens the gap at each marker until none is left, or refuses the placement with the rule's name.
 
-The relaxed rules are in dipsel/tech/rules.toml. Each row gives the kit rule name, the kit minimum, its source (the KLayout deck sky130A_mr.drc or Magic's tech file) and the relaxed value, which is the kit minimum plus 10%, at least 0.010 um, rounded up to 0.005 um. tests/test_rules.py reads both kit files and fails on a row whose value differs from its source. Every diffusion strip holds as many licons as fit at relaxed spacing, so the 0.63 um p strips carry two and the 0.42 um n strips one.
+The relaxed rules are in dipsel/tech/rules.toml. Each row gives the kit rule name, the kit minimum, its source (the KLayout deck sky130A_mr.drc or Magic's tech file) and the relaxed value, which is the kit minimum plus the margin of the locked signoff/dipsel.layout.toml (10%, at least 0.010 um, rounded up to 0.005 um). tests/test_rules.py reads both kit files and fails on a row whose value differs from its source. Every diffusion strip holds as many licons as fit at relaxed spacing, so the 0.63 um p strips carry two and the 0.42 um n strips one.
 
-Two checks of our own read the GDS. dipsel/checks/relaxed.py writes a KLayout deck from the rule table (build/relaxed.drc) that runs every row at its relaxed value and lists each marker with rule and place in build/reports/relaxed.txt. dipsel/checks/contacts.py measures, for each overlap of two connected layers that holds a single cut, how many cuts it could hold. One that could hold two is a miss, and one that cannot is an exception listed with its reason in reports/contacts.md, which `make` regenerates. `python -m dipsel.checks.layout` runs both and prints relaxed_markers and contact_misses.
+The li1 rail and the met1 rail keep the kit's shapes, because the mirrored row beside them starts signal li1 0.17 um from the li1 rail. No mcon sits in the rail band, since a 0.17 um li1 rail cannot enclose one by the relaxed ct.4. VPWR and VGND reach their met1 rails through met1 tabs that hang from the rail over the supply straps, each with one mcon whose edge is 0.295 um from the rail's centre line, the relaxed ct.2 from the kit's rail mcons in the next row. Every supply strip gets a tab unless a met1 route of another net comes within m1.2 of it, and a cell with fewer than two tabs on a rail is refused. The upper met1 lane runs at 1.905 um, below the VPWR tabs. The lower lane cannot move, because its mcons land on the n straps, so VGND tabs go where no route runs along it. plat_1 has three VPWR tabs and two VGND tabs.
 
-The li1 rails and their mcons are shared with abutting sky130_fd_sc_hd cells and keep the kit's shapes, so the rail mcons sit in a 0.17 um li1 rail with no enclosure margin. Every mcon placed by a cell has the relaxed ct.4 enclosure of 0.01 um, but the relaxed deck marks the rail mcons (60 markers on plat_1, `make views` at aebd1b9), and that count stays in signoff/pending until the supply tabs replace the rail mcons. signoff does not run these layout checks, so pytest (tests/test_layout_figures.py) holds their figures.
+## Layout gate
 
-Planted faults are patches in tests/faults/. lost_contact drops one licon of a p source strip and tight_spacing lets li1 gaps close to 0.18 um. tests/test_fault_copies.py applies each to a copy and shows that the kit's LVS match and DRC still pass while our checks mark them.
+`make check` is our own gate on the geometry rules, which signoff does not judge. It runs two checks on every cell and reads its limits from signoff/dipsel.layout.toml, a locked copy like the limits file.
+
+- The relaxed deck, written by dipsel/checks/relaxed.py from the rule table into build/relaxed.drc, runs every row at its relaxed value, rails and tabs included. Each marker goes to build/reports/relaxed.txt with rule and place.
+- The contact check (dipsel/checks/contacts.py) measures, for each overlap of two connected layers that holds fewer cuts than least_cuts, how many it could hold. One that could hold more is a miss, and one that cannot is an exception listed with its reason in reports/contacts.md.
+
+The gate prints relaxed_markers and contact_misses for each cell and the count of every rule with markers. A miss that cannot be fixed yet is listed in signoff/pending as `dipsel-own:layout:CELL/RULE = COUNT` and its reason, with RULE a rule of the table or `contacts`. The gate fails on an unlisted miss, on a count that differs from its row and on a row under which nothing fails. `make test` runs it before `signoff run`, and `make release` runs it with `--release`, which refuses every dipsel-own:layout row, before `signoff run --release`. No such row is listed now.
+
+Planted faults are patches in tests/faults/. lost_contact drops one licon of a p source strip and tight_spacing lets li1 gaps close to 0.18 um. Both are [[fault]] entries in signoff/dipsel.toml whose command is the layout gate on signoff's patched copy, and each must print its figure there (`dipsel__plat_1 contact_misses 1`, `dipsel__plat_1 li.3 5`). tests/test_fault_copies.py applies each to a copy and shows that the kit's LVS match and DRC still pass with it.
 
 Layer numbers are read at import from the kit's KLayout layer properties (libs.tech/klayout/tech/sky130A.lyp). The cell frame (wells, implants, rails, areaid) is stated once in dipsel/layout/frame.py, and tests/test_frame.py compares its edges with the kit's tapvpwrvgnd_1 and dfxtp_1.
 
@@ -70,15 +79,15 @@ A pulsed latch is written as a latch. Its latch group has data_in D and enable P
 - Leakage is found for every reachable static state. A transient sets each state, and its node voltages become the nodesets of one DC operating point at gmin = 1e-15, which counts the power of every source at VDD. That operating point runs in a batch ngspice of its own, because a second circuit loaded into the same libngspice session took 31 to 59 s against 13 s for the first, in runs on this machine at tt.
 - Any ngspice error, warning or fatal model message fails the run with the cell, corner and table point. The only message let through is BSIM4's "Eta0 is negative" note, which some kit bins print at ss. An output that has not settled at the end of its wait gets the wait doubled, at most twice.
 
-`make` at a3f76c7 ran the nine sessions (plat_1, dlxtp_1 and dfxtp_1 at three corners) in 376 s on this 8-core machine, 31 core-minutes in all. A session took 133 to 160 s for plat_1, 173 to 209 s for dlxtp_1 and 270 to 376 s for dfxtp_1, with about 200 transients each, the slow corner the longest.
+`make` at a2c522b ran the nine sessions (plat_1, dlxtp_1 and dfxtp_1 at three corners) in 315 s on this 8-core machine, 28 core-minutes in all. A session took 120 to 143 s for plat_1, 146 to 184 s for dlxtp_1 and 228 to 314 s for dfxtp_1, with 175 to 202 transients each, the slow corner the longest.
 
-The same characteriser runs on sky130_fd_sc_hd__dlxtp_1 and dfxtp_1, from netlists that `signoff extract signoff/kitref.toml` writes from the kit's layout, into lib/kitref__CORNER.lib. `signoff run signoff/kitref.toml` holds those tables to the kit's own with its reference check, whose bound for extracted netlists is a median error of 10%. This is the independent check of the characteriser. It passes at tt with a median of 6.5%. At ss and ff the medians are 11.1% and 19.7%, with our tables faster than the kit's at ss and slower at ff, and signoff's own re-simulation of the kit's ss and ff tables on the same netlists shows the same bias, so those two corners carry no lib in signoff/kitref.toml and stand in signoff/pending with their figures. tests/test_second_simulation.py compares energy, leakage, pin capacitance, setup and hold of plat_1 with decks of its own, more tightly than signoff's re-simulation does. doc/comparison.md, written by dipsel/views/comparison.py, sets plat_1 beside dlxtp_1 at each corner. At tt (`make` at a3f76c7) plat_1 is 1.25 times the area of dlxtp_1, its PULSE to Q delay is 0.69 times the GATE to Q delay of dlxtp_1 at 10 ps and 2.5 fF, its setup is 0.97 times, its enable pin has 2.1 times the capacitance and a write takes 0.67 times the energy. Its hold of -107 ps against -25 ps means that D may change up to 107 ps before the trailing edge of PULSE and still be held. Note that plat_1 still has a minimum output inverter, not the kit's drive-1 stage.
+The same characteriser runs on sky130_fd_sc_hd__dlxtp_1 and dfxtp_1, from netlists that `signoff extract signoff/kitref.toml` writes from the kit's layout, into lib/kitref__CORNER.lib. `signoff run signoff/kitref.toml` holds those tables to the kit's own with its reference check, whose bound for extracted netlists is a median error of 10%. This is the independent check of the characteriser. It passes at tt with a median of 6.5%. At ss and ff the medians are 11.1% and 19.7%, with our tables faster than the kit's at ss and slower at ff, and signoff's own re-simulation of the kit's ss and ff tables on the same netlists shows the same bias, so those two corners carry no lib in signoff/kitref.toml and stand in signoff/pending with their figures. tests/test_second_simulation.py compares energy, leakage, pin capacitance, setup and hold of plat_1 with decks of its own, more tightly than signoff's re-simulation does. doc/comparison.md, written by dipsel/views/comparison.py, sets plat_1 beside dlxtp_1 at each corner. At tt (`make` at a2c522b) plat_1 is 1.25 times the area of dlxtp_1, its PULSE to Q delay is 0.71 times the GATE to Q delay of dlxtp_1 at 10 ps and 2.5 fF, its setup is 1.05 times, its enable pin has 2.16 times the capacitance and a write takes 0.71 times the energy. Its hold of -106 ps against -25 ps means that D may change up to 106 ps before the trailing edge of PULSE and still be held.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| dipsel/ | Python package: tech (layer map, rule table), layout (generator, frame), cells (placements), char (characteriser), views (LEF, Liberty, Verilog and comparison writers), checks (device bins, relaxed deck, contacts) |
+| dipsel/ | Python package: tech (layer map, rule table, layout limits), layout (generator, frame), cells (placements), char (characteriser), views (LEF, Liberty, Verilog and comparison writers), checks (device bins, relaxed deck, contacts, layout gate) |
 | cells/ | hand-written CDL, one file per cell |
 | lef/ | LEF written by dipsel/views/lef.py, committed |
 | lib/ | Liberty per corner, written by dipsel/views/liberty.py, committed (dipsel__CORNER.lib for our cells, kitref__CORNER.lib for the kit reference) |

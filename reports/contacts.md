@@ -6,28 +6,28 @@ Each overlap of two connected layers that holds a single cut is measured for the
 
 | Cell | Layers | Place | Reason |
 |---|---|---|---|
-| dipsel__plat_1 | diff / licon1 / li1 | (0.990, 0.457) | 0.19 by 0.385 um diff/li1 overlap, two licons need it 0.63 um tall |
-| dipsel__plat_1 | diff / licon1 / li1 | (2.280, 0.457) | 0.19 by 0.385 um diff/li1 overlap, two licons need it 0.63 um tall |
-| dipsel__plat_1 | diff / licon1 / li1 | (6.100, 0.457) | 0.19 by 0.385 um diff/li1 overlap, two licons need it 0.63 um tall |
-| dipsel__plat_1 | diff / licon1 / li1 | (4.795, 0.475) | 0.19 by 0.35 um diff/li1 overlap, two licons need it 0.63 um tall |
+| dipsel__plat_1 | diff / licon1 / li1 | (0.985, 0.457) | 0.19 by 0.385 um diff/li1 overlap, two licons need it 0.63 um tall |
+| dipsel__plat_1 | diff / licon1 / li1 | (2.275, 0.457) | 0.19 by 0.385 um diff/li1 overlap, two licons need it 0.63 um tall |
+| dipsel__plat_1 | diff / licon1 / li1 | (4.960, 0.475) | 0.19 by 0.35 um diff/li1 overlap, two licons need it 0.63 um tall |
 | dipsel__plat_1 | diff / licon1 / li1 | (0.305, 0.492) | 0.19 by 0.385 um diff/li1 overlap, two licons need it 0.63 um tall |
-| dipsel__plat_1 | diff / licon1 / li1 | (1.600, 0.492) | 0.19 by 0.385 um diff/li1 overlap, two licons need it 0.63 um tall |
-| dipsel__plat_1 | diff / licon1 / li1 | (4.115, 0.492) | 0.19 by 0.385 um diff/li1 overlap, two licons need it 0.63 um tall |
-| dipsel__plat_1 | diff / licon1 / li1 | (5.405, 0.492) | 0.19 by 0.385 um diff/li1 overlap, two licons need it 0.63 um tall |
-| dipsel__plat_1 | diff / licon1 / li1 | (6.545, 0.492) | 0.19 by 0.385 um diff/li1 overlap, two licons need it 0.63 um tall |
-| dipsel__plat_1 | poly / licon1 / li1 | (0.770, 0.980) | 0.29 by 0.19 um poly/li1 overlap, two licons need it 0.65 um wide |
-| dipsel__plat_1 | poly / licon1 / li1 | (4.575, 0.980) | 0.29 by 0.19 um poly/li1 overlap, two licons need it 0.65 um wide |
-| dipsel__plat_1 | poly / licon1 / li1 | (1.820, 1.430) | 0.29 by 0.19 um poly/li1 overlap, two licons need it 0.65 um wide |
-| dipsel__plat_1 | poly / licon1 / li1 | (2.740, 1.430) | 0.29 by 0.19 um poly/li1 overlap, two licons need it 0.65 um wide |
-| dipsel__plat_1 | poly / licon1 / li1 | (3.660, 1.430) | 0.29 by 0.19 um poly/li1 overlap, two licons need it 0.65 um wide |
-| dipsel__plat_1 | poly / licon1 / li1 | (5.870, 1.430) | 0.29 by 0.19 um poly/li1 overlap, two licons need it 0.65 um wide |
-| dipsel__plat_1 | li1 / mcon / met1 | (1.600, 0.520) | 0.19 by 0.25 um li1/met1 overlap, two mcons need it 0.63 um tall |
-| dipsel__plat_1 | li1 / mcon / met1 | (4.795, 0.520) | 0.19 by 0.25 um li1/met1 overlap, two mcons need it 0.63 um tall |
-| dipsel__plat_1 | li1 / mcon / met1 | (0.780, 0.980) | 0.33 by 0.19 um li1/met1 overlap, two mcons need it 0.63 um wide |
-| dipsel__plat_1 | li1 / mcon / met1 | (4.565, 0.980) | 0.33 by 0.19 um li1/met1 overlap, two mcons need it 0.63 um wide |
-| dipsel__plat_1 | li1 / mcon / met1 | (2.740, 1.430) | 0.25 by 0.19 um li1/met1 overlap, two mcons need it 0.63 um wide |
-| dipsel__plat_1 | li1 / mcon / met1 | (5.870, 1.430) | 0.25 by 0.19 um li1/met1 overlap, two mcons need it 0.63 um wide |
-| dipsel__plat_1 | li1 / mcon / met1 | (0.305, 2.200) | 0.19 by 0.25 um li1/met1 overlap, two mcons need it 0.63 um tall |
-| dipsel__plat_1 | li1 / mcon / met1 | (3.200, 2.200) | 0.19 by 0.25 um li1/met1 overlap, two mcons need it 0.63 um tall |
+| dipsel__plat_1 | diff / licon1 / li1 | (1.595, 0.492) | 0.19 by 0.385 um diff/li1 overlap, two licons need it 0.63 um tall |
+| dipsel__plat_1 | diff / licon1 / li1 | (4.110, 0.492) | 0.19 by 0.385 um diff/li1 overlap, two licons need it 0.63 um tall |
+| dipsel__plat_1 | diff / licon1 / li1 | (6.010, 0.505) | 0.19 by 0.48 um diff/li1 overlap, two licons need it 0.63 um tall |
+| dipsel__plat_1 | diff / licon1 / li1 | (5.570, 0.627) | 0.19 by 0.495 um diff/li1 overlap, two licons need it 0.63 um tall |
+| dipsel__plat_1 | diff / licon1 / li1 | (6.450, 0.627) | 0.19 by 0.495 um diff/li1 overlap, two licons need it 0.63 um tall |
+| dipsel__plat_1 | poly / licon1 / li1 | (0.765, 0.980) | 0.29 by 0.19 um poly/li1 overlap, two licons need it 0.65 um wide |
+| dipsel__plat_1 | poly / licon1 / li1 | (4.570, 0.980) | 0.29 by 0.19 um poly/li1 overlap, two licons need it 0.65 um wide |
+| dipsel__plat_1 | poly / licon1 / li1 | (5.110, 0.980) | 0.29 by 0.19 um poly/li1 overlap, two licons need it 0.65 um wide |
+| dipsel__plat_1 | poly / licon1 / li1 | (1.815, 1.430) | 0.29 by 0.19 um poly/li1 overlap, two licons need it 0.65 um wide |
+| dipsel__plat_1 | poly / licon1 / li1 | (2.735, 1.430) | 0.29 by 0.19 um poly/li1 overlap, two licons need it 0.65 um wide |
+| dipsel__plat_1 | poly / licon1 / li1 | (3.655, 1.430) | 0.29 by 0.19 um poly/li1 overlap, two licons need it 0.65 um wide |
+| dipsel__plat_1 | li1 / mcon / met1 | (1.595, 0.520) | 0.19 by 0.25 um li1/met1 overlap, two mcons need it 0.63 um tall |
+| dipsel__plat_1 | li1 / mcon / met1 | (4.960, 0.520) | 0.19 by 0.25 um li1/met1 overlap, two mcons need it 0.63 um tall |
+| dipsel__plat_1 | li1 / mcon / met1 | (0.775, 0.980) | 0.33 by 0.19 um li1/met1 overlap, two mcons need it 0.63 um wide |
+| dipsel__plat_1 | li1 / mcon / met1 | (4.560, 0.980) | 0.33 by 0.19 um li1/met1 overlap, two mcons need it 0.63 um wide |
+| dipsel__plat_1 | li1 / mcon / met1 | (5.110, 0.980) | 0.25 by 0.19 um li1/met1 overlap, two mcons need it 0.63 um wide |
+| dipsel__plat_1 | li1 / mcon / met1 | (2.735, 1.430) | 0.25 by 0.19 um li1/met1 overlap, two mcons need it 0.63 um wide |
+| dipsel__plat_1 | li1 / mcon / met1 | (0.305, 1.905) | 0.19 by 0.25 um li1/met1 overlap, two mcons need it 0.63 um tall |
+| dipsel__plat_1 | li1 / mcon / met1 | (3.195, 1.905) | 0.19 by 0.25 um li1/met1 overlap, two mcons need it 0.63 um tall |
 
 Misses: 0
