@@ -53,7 +53,7 @@ The li1 rail and the met1 rail keep the kit's shapes, because the mirrored row b
 
 The gate prints relaxed_markers and contact_misses for each cell and the count of every rule with markers. A miss that cannot be fixed yet is listed in signoff/pending as `dipsel-own:layout:CELL/RULE = COUNT` and its reason, with RULE a rule of the table or `contacts`. The gate fails on an unlisted miss, on a count that differs from its row and on a row under which nothing fails. `make test` runs it before `signoff run`, and `make release` runs it with `--release`, which refuses every dipsel-own:layout row, before `signoff run --release`. No such row is listed now.
 
-Planted faults are patches in tests/faults/. lost_contact drops one licon of a p source strip and tight_spacing lets li1 gaps close to 0.18 um. Both are [[fault]] entries in signoff/dipsel.toml whose command is the layout gate on signoff's patched copy, and each must print its figure there (`dipsel__plat_1 contact_misses 1`, `dipsel__plat_1 li.3 5`). tests/test_fault_copies.py applies each to a copy and shows that the kit's LVS match and DRC still pass with it.
+Planted faults are patches in tests/faults/. lost_contact drops one licon of a p source strip and tight_spacing lets li1 gaps close to 0.18 um. Both are [[fault]] entries in signoff/dipsel.toml whose command is the layout gate on signoff's patched copy, and each must print its figure there (`dipsel__plat_1 contact_misses 1`, `dipsel__plat_1 li.3 7`). tests/test_fault_copies.py applies each to a copy and shows that the kit's LVS match and DRC still pass with it.
 
 Layer numbers are read at import from the kit's KLayout layer properties (libs.tech/klayout/tech/sky130A.lyp). The cell frame (wells, implants, rails, areaid) is stated once in dipsel/layout/frame.py, and tests/test_frame.py compares its edges with the kit's tapvpwrvgnd_1 and dfxtp_1.
 
