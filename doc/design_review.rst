@@ -42,7 +42,8 @@ First review
        10 steps from the neighbouring point, and Qcrit report runs stay out of the gated path.
      - .ci/run prints each step's time and doc/ci_times.md keeps them. A characterisation
        session takes 1.8 to 5.5 core-minutes, not the planned 1.5. The whole CI run took 680 s
-       on 8 cores (``.ci/run`` at 8d6364a) and 1259 s on 2 (``taskset -c 0,1`` at 96060ab)
+       on 8 cores (``.ci/run`` at 8d6364a) and 1259 s on 2 (``taskset -c 0,1`` at 96060ab), and
+       620 s on 8 cores with the layout gate (``.ci/run`` at 346fa51)
    * - R4
      - major
      - With D = 0.5 um, a drain 2.0 um away still collects about 13.5 fC of a 100 fC strike,

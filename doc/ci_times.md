@@ -28,3 +28,21 @@ That is 27.6 core-minutes for the nine sessions, or 1.8 to 5.5 core-minutes a se
 ## Two cores
 
 `taskset -c 0,1 bash .ci/run` at 96060ab, on a clean clone with an empty HOME, passed in 1259 s. Characterisation took 893 s with two sessions at once, pytest 129 s, the signoff runs of dipsel and kitref 76 s and 17 s, and the venv 126 s. The sessions took 119 to 151 s for plat_1, 126 to 203 s for dlxtp_1 and 207 to 351 s for dfxtp_1.
+
+## With the layout gate
+
+`bash .ci/run` at 346fa51, on a clean clone with an empty HOME on this 8-core machine, passed in 620 s. The layout gate (`make check`) now runs inside `make test`, and the dipsel signoff run plants both layout faults.
+
+| Step | Seconds |
+|---|---|
+| apt packages (make, patch) | 3 |
+| venv from requirements.txt | 116 |
+| layouts and LEF | 7 |
+| characterisation, 3 cells by 3 corners, 8 sessions at once | 325 |
+| pytest | 104 |
+| `make check`, relaxed deck and contact check | about 8 |
+| `signoff run signoff/dipsel.toml`, with the lost_contact and tight_spacing faults | 45 |
+| `signoff run signoff/kitref.toml` | 12 |
+| total | 620 |
+
+The sessions took 111 to 128 s for plat_1, 142 to 175 s for dlxtp_1 and 239 to 318 s for dfxtp_1, 27.6 core-minutes in all. The 2-core figure above was not repeated for this commit.
