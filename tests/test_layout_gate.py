@@ -11,7 +11,8 @@ from dipsel.tech.rules import RuleTableError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
-LIMITS = {"ct.4": 0, "li.3": 0, layout.CONTACTS: 0}
+LIMITS = {"relaxed": 0, "contacts": 0}
+RULES = ("ct.4", "li.3", layout.CONTACTS)
 
 
 def rows(*entries):
@@ -19,7 +20,7 @@ def rows(*entries):
 
 
 def counts(*entries):
-    found = {(cell, rule): 0 for cell in ("cell_a", "cell_b") for rule in LIMITS}
+    found = {(cell, rule): 0 for cell in ("cell_a", "cell_b") for rule in RULES}
     found.update({(cell, rule): count for cell, rule, count in entries})
     return found
 
@@ -70,9 +71,17 @@ def test_release_passes_with_no_rows():
     assert judge(counts(), LIMITS, {}, release=True) == []
 
 
-def test_a_limit_above_zero_lets_that_many_through():
-    assert judge(counts(("cell_a", "ct.4", 1)), dict(LIMITS, **{"ct.4": 1}), {}) == []
-    assert judge(counts(("cell_a", "ct.4", 2)), dict(LIMITS, **{"ct.4": 1}), {}) != []
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_limit_above_zero_counts_over_every_cell(order):
+    one = dict(LIMITS, relaxed=1)
+    assert judge(counts(("cell_a", "ct.4", 1)), one, {}) == []
+    problems = judge(counts(*[("cell_a", "ct.4", 1), ("cell_b", "li.3", 1)][::order]), one, {})
+    assert [text.split(":")[0] for text in problems] == ["cell_a/ct.4", "cell_b/li.3"]
+
+
+def test_listed_misses_do_not_use_up_the_limit():
+    one = dict(LIMITS, relaxed=1)
+    assert judge(counts(("cell_a", "ct.4", 5), ("cell_b", "li.3", 1)), one, rows(("cell_a", "ct.4", 5))) == []
 
 
 # PENDING ROWS

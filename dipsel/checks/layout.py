@@ -1,7 +1,6 @@
 import argparse
 import re
 import sys
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -51,23 +50,32 @@ def read_rows(path):
 
 
 # JUDGEMENT
+def kind(rule):
+    return "contacts" if rule == CONTACTS else "relaxed"
+
+
 def judge(counts, limits, rows, release=False):
     """Problems of a set of figures against the pending rows.
 
-    counts maps (cell, rule) to the count found, limits maps each rule to the most it may reach
-    unlisted, and rows are the pending rows. An empty list passes the gate.
+    counts maps (cell, rule) to the count found, limits maps each check (relaxed, contacts) to the most
+    it may give over every cell unlisted, and rows are the pending rows. An empty list passes the gate.
     """
+    unlisted = {}
+    for (cell, rule), count in counts.items():
+        if (cell, rule) not in rows:
+            unlisted[kind(rule)] = unlisted.get(kind(rule), 0) + count
+    over = {name for name, total in unlisted.items() if total > limits[name]}
+
     problems = []
     for (cell, rule), count in sorted(counts.items()):
         row = rows.get((cell, rule))
-        if count > limits[rule] and row is None:
-            problems.append("%s/%s: %d found and not listed in the pending list" % (cell, rule, count))
-        elif row is not None and count != row.count:
-            if count <= limits[rule]:
-                problems.append("%s/%s: listed at %d, but nothing fails (%d found); remove the row"
-                                % (cell, rule, row.count, count))
-            else:
-                problems.append("%s/%s: %d found, the pending row lists %d" % (cell, rule, count, row.count))
+        if row is None:
+            if count and kind(rule) in over:
+                problems.append("%s/%s: %d found and not listed in the pending list" % (cell, rule, count))
+        elif count == 0:
+            problems.append("%s/%s: listed at %d, but nothing fails; remove the row" % (cell, rule, row.count))
+        elif count != row.count:
+            problems.append("%s/%s: %d found, the pending row lists %d" % (cell, rule, count, row.count))
     for key, row in sorted(rows.items()):
         if key not in counts:
             problems.append("%s/%s: listed at %d, but no check of this gate gives that figure; remove the row"
@@ -82,21 +90,11 @@ def judge(counts, limits, rows, release=False):
 def measure(cells, gds, reports):
     """Counts per (cell, rule), with every relaxed rule of the table and the contact misses of each cell."""
     reports = Path(reports)
-    reports.mkdir(parents=True, exist_ok=True)
-    deck = reports.parent / "relaxed.drc"
-    deck.write_text(relaxed.deck_text())
-    counts, lines = {}, []
-    with tempfile.TemporaryDirectory() as folder:
-        for cell in cells:
-            path = Path(gds) / (cell + ".gds")
-            if not path.is_file():
-                raise GateError("there is no layout %s" % path)
-            for rule in relaxed.RULES:
-                counts[(cell, rule)] = 0
-            for rule, x, y in relaxed.check(path, cell, deck, folder):
-                counts[(cell, rule)] = counts.get((cell, rule), 0) + 1
-                lines.append("%s %s (%.3f, %.3f)" % (cell, rule, x, y))
-    (reports / "relaxed.txt").write_text("".join(line + "\n" for line in lines))
+    found = relaxed.run(gds, cells, reports.parent / "relaxed.drc")
+    relaxed.write_markers(reports / "relaxed.txt", found)
+    counts = {(cell, rule): 0 for cell in cells for rule in relaxed.RULES}
+    for cell, rule, x, y in found:
+        counts[(cell, rule)] += 1
 
     misses, exceptions = contacts.check(gds, cells)
     contacts.write_report(reports / "contacts.md", gds, cells, misses, exceptions)
@@ -129,8 +127,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     cells = args.cells or sorted(PLACEMENTS)
     try:
-        limits = {rule: limit("relaxed", "max_markers", args.limits) for rule in relaxed.RULES}
-        limits[CONTACTS] = limit("contacts", "max_misses", args.limits)
+        limits = {"relaxed": limit("relaxed", "max_markers", args.limits),
+                  "contacts": limit("contacts", "max_misses", args.limits)}
         rows = read_rows(args.pending)
         if args.cells:
             rows = {key: row for key, row in rows.items() if key[0] in cells}

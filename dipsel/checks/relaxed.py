@@ -152,6 +152,27 @@ def check(gds, cell, deck, folder, timeout=600):
     return read_report(report)
 
 
+def run(gds, cells, deck):
+    """Markers of every cell as (cell, rule, x, y), after writing the deck from the rule table."""
+    deck = Path(deck)
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    deck.write_text(deck_text())
+    found = []
+    with tempfile.TemporaryDirectory() as folder:
+        for cell in cells:
+            path = Path(gds) / (cell + ".gds")
+            if not path.is_file():
+                raise RelaxedCheckError("there is no layout %s" % path)
+            found += [(cell, rule, x, y) for rule, x, y in check(path, cell, deck, folder)]
+    return found
+
+
+def write_markers(path, found):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join("%s %s (%.3f, %.3f)\n" % marker for marker in found))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dipsel.checks.relaxed")
     parser.add_argument("cells", nargs="+")
@@ -160,27 +181,17 @@ def main(argv=None):
     parser.add_argument("--markers", default="build/reports/relaxed.txt")
     args = parser.parse_args(argv)
     try:
-        deck = Path(args.deck)
-        deck.parent.mkdir(parents=True, exist_ok=True)
-        deck.write_text(deck_text())
-        lines, counts = [], {}
-        with tempfile.TemporaryDirectory() as folder:
-            for cell in args.cells:
-                gds = Path(args.gds) / (cell + ".gds")
-                if not gds.is_file():
-                    raise RelaxedCheckError("there is no layout %s" % gds)
-                for rule, x, y in check(gds, cell, deck, folder):
-                    lines.append("%s %s (%.3f, %.3f)" % (cell, rule, x, y))
-                    counts[(cell, rule)] = counts.get((cell, rule), 0) + 1
+        found = run(args.gds, args.cells, args.deck)
     except RelaxedCheckError as error:
         print("relaxed: %s" % error, file=sys.stderr)
         return 1
-    markers = Path(args.markers)
-    markers.parent.mkdir(parents=True, exist_ok=True)
-    markers.write_text("".join(line + "\n" for line in lines))
+    write_markers(args.markers, found)
+    counts = {}
+    for cell, rule, x, y in found:
+        counts[(cell, rule)] = counts.get((cell, rule), 0) + 1
     for (cell, rule), count in sorted(counts.items()):
-        print("%s: %d markers of %s, listed in %s" % (cell, count, rule, markers))
-    print("relaxed_markers = %d" % len(lines))
+        print("%s: %d markers of %s, listed in %s" % (cell, count, rule, args.markers))
+    print("relaxed_markers = %d" % len(found))
     return 0
 
 

@@ -51,7 +51,7 @@ The li1 rail and the met1 rail keep the kit's shapes, because the mirrored row b
 - The relaxed deck, written by dipsel/checks/relaxed.py from the rule table into build/relaxed.drc, runs every row at its relaxed value, rails and tabs included. Each marker goes to build/reports/relaxed.txt with rule and place.
 - The contact check (dipsel/checks/contacts.py) measures, for each overlap of two connected layers that holds fewer cuts than least_cuts, how many it could hold. One that could hold more is a miss, and one that cannot is an exception listed with its reason in reports/contacts.md.
 
-The gate prints relaxed_markers and contact_misses for each cell and the count of every rule with markers. A miss that cannot be fixed yet is listed in signoff/pending as `dipsel-own:layout:CELL/RULE = COUNT` and its reason, with RULE a rule of the table or `contacts`. The gate fails on an unlisted miss, on a count that differs from its row and on a row under which nothing fails. `make test` runs it before `signoff run`, and `make release` runs it with `--release`, which refuses every dipsel-own:layout row, before `signoff run --release`. No such row is listed now.
+The gate prints relaxed_markers and contact_misses for each cell and the count of every rule with markers. A miss that cannot be fixed yet is listed in signoff/pending as `dipsel-own:layout:CELL/RULE = COUNT` and its reason, with RULE a rule of the table or `contacts`. The gate fails when the unlisted counts of a check, summed over every cell, pass its limit (max_markers or max_misses, both 0), on a count that differs from its row and on a row under which nothing fails. `make test` runs it before `signoff run`, and `make release` runs it with `--release`, which refuses every dipsel-own:layout row, before `signoff run --release`. No such row is listed now.
 
 Planted faults are patches in tests/faults/. lost_contact drops one licon of a p source strip and tight_spacing lets li1 gaps close to 0.18 um. Both are [[fault]] entries in signoff/dipsel.toml whose command is the layout gate on signoff's patched copy, and each must print its figure there (`dipsel__plat_1 contact_misses 1`, `dipsel__plat_1 li.3 7`). tests/test_fault_copies.py applies each to a copy and shows that the kit's LVS match and DRC still pass with it.
 
