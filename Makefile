@@ -12,7 +12,7 @@ CELLS_SOURCES := $(wildcard dipsel/*.py dipsel/cells/*.py dipsel/layout/*.py dip
 # LIBRARY
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 TYPICAL := tt_025C_1v80
-CELLS := dipsel__plat_1
+CELLS := dipsel__pgen_1 dipsel__plat_1
 KIT_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1
 KIT_LEF := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 CHAR_SOURCES := $(wildcard dipsel/char/*.py) signoff/dipsel.limits.toml
@@ -27,7 +27,7 @@ all: check characterise
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 	$(PYTHON) -m dipsel.views.comparison $(foreach corner,$(CORNERS),--pair lib/dipsel__$(corner).lib lib/kitref__$(corner).lib) \
-		--cells dipsel__plat_1 sky130_fd_sc_hd__dlxtp_1 --run "make at $$(git rev-parse --short HEAD)" --out doc/comparison.md
+		--cells dipsel__plat_1 sky130_fd_sc_hd__dlxtp_1 --pulse dipsel__pgen_1 --run "make at $$(git rev-parse --short HEAD)" --out doc/comparison.md
 
 $(VENV)/installed: requirements.txt
 	$(PYTHON_BASE) -m venv $(VENV)
@@ -67,9 +67,12 @@ characterise: views extract
 
 libraries: $(LIBS) $(VERILOG)
 
+# A pulse generator's minimum CLK phases are found at its rated load of extracted latches.
+RATED_LOAD_dipsel__pgen_1 := build/extracted/dipsel__plat_1.spice
+
 define CHARACTERISE
-build/char/$(1)/$(2).json: build/extracted/$(2).spice $(CHAR_SOURCES)
-	$(PYTHON) -m dipsel.char.characterise $(2) $(1) --netlist $$< --out $$@
+build/char/$(1)/$(2).json: build/extracted/$(2).spice $(RATED_LOAD_$(2)) $(CHAR_SOURCES)
+	$(PYTHON) -m dipsel.char.characterise $(2) $(1) --netlist $$< --out $$@ $(addprefix --load-netlist ,$(RATED_LOAD_$(2)))
 endef
 $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS) $(KIT_CELLS),$(eval $(call CHARACTERISE,$(corner),$(cell)))))
 

@@ -3,7 +3,8 @@ from pathlib import Path
 import pytest
 
 from dipsel.tech.layers import pdk_path
-from dipsel.views.comparison import ComparisonError, figures, main, ratio
+from dipsel.views.comparison import ComparisonError, figures, main, pulse_figures, ratio
+from dipsel.views.liberty import liberty, read_result
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -185,3 +186,57 @@ def test_ratio_only_of_two_positive_figures():
     assert ratio(-30.0, 20.0) == "n/a"
     assert ratio(30.0, -20.0) == "n/a"
     assert ratio(30.0, 0.0) == "n/a"
+
+
+# PULSE GENERATOR
+PULSE_RESULT = CASES / "liberty_pgen_tt.json"
+LATCH_RESULT = CASES / "liberty_plat_tt.json"
+
+# worked by hand from liberty_pgen_tt.json at 10 ps and 30 fF, the last load
+PULSE_HAND = {
+    "Area (um2)": "17.52",
+    "CLK capacitance (fF)": "2.00",
+    "CLK to PULSE rise delay (ps)": "100.0",
+    "Pulse width (ps)": "628.0",
+    "Minimum CLK high phase (ps)": "610.0",
+    "Minimum CLK low phase (ps)": "520.0",
+    "Energy per clock (fJ)": "8.90",
+    "Leakage (pW)": "39.00",
+}
+
+
+def pulse_library(tmp_path, edit=None):
+    results = [read_result(LATCH_RESULT), read_result(PULSE_RESULT)]
+    text = liberty("dipsel__tt_025C_1v80", results, {"dipsel__plat_1": 20.0, "dipsel__pgen_1": 17.5168})
+    path = tmp_path / "ours_pulse.lib"
+    path.write_text(edit(text) if edit else text)
+    return path
+
+
+def test_pulse_generator_figures_match_the_hand_table(tmp_path):
+    ours = pulse_library(tmp_path)
+    out = tmp_path / "comparison.md"
+    assert main(["--cells", *CELLS, "--run", RUN, "--out", str(out), "--pair", str(ours), str(KIT),
+                 "--pulse", "dipsel__pgen_1"]) == 0
+    text = out.read_text()
+    section = text[text.index("# dipsel__pgen_1"):]
+    rows = {cells[0]: cells[1] for cells in ([cell.strip() for cell in line.strip("|").split("|")]
+                                             for line in section.splitlines() if line.startswith("| ")
+                                             and not line.startswith("| Figure"))}
+    assert rows == PULSE_HAND
+    assert "10 ps input slew and 30.00 fF load at tt_025C_1v80" in section
+
+
+def test_pulse_generator_without_its_trailing_arc_fails(tmp_path):
+    ours = pulse_library(tmp_path, lambda text: text.replace("combinational_fall", "combinational"))
+    with pytest.raises(ComparisonError, match="combinational_fall"):
+        pulse_figures(ours, "dipsel__pgen_1")
+
+
+def test_pulse_generator_arcs_from_two_pins_fail(tmp_path):
+    def move(text):
+        head, tail = text.split("timing_type : combinational_fall;")
+        return head[:head.rindex('related_pin : "CLK"')] + 'related_pin : "D"' + \
+            head[head.rindex('related_pin : "CLK"') + len('related_pin : "CLK"'):] + "timing_type : combinational_fall;" + tail
+    with pytest.raises(ComparisonError, match="different pins"):
+        pulse_figures(pulse_library(tmp_path, move), "dipsel__pgen_1")

@@ -14,7 +14,7 @@ FAULTS = ROOT / "tests" / "faults"
 
 
 def project_copy(folder, patch):
-    """The tracked and new files of the project, with one fault patch applied and plat_1 built."""
+    """The tracked and new files of the project, with one fault patch applied and every cell built."""
     listing = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"],
                              cwd=ROOT, capture_output=True, text=True, check=True)
     for name in filter(None, listing.stdout.split("\0")):
@@ -24,8 +24,8 @@ def project_copy(folder, patch):
             target.parent.mkdir(parents=True, exist_ok=True)
             shutil.copy2(source, target)
     subprocess.run(["patch", "-p1", "--quiet", "-i", str(FAULTS / patch)], cwd=folder, check=True)
-    subprocess.run([sys.executable, "-m", "dipsel.build", "--gds", "build/gds", "--lef", "build/lef",
-                    "dipsel__plat_1"], cwd=folder, check=True, capture_output=True, env=dict(os.environ))
+    subprocess.run([sys.executable, "-m", "dipsel.build", "--gds", "build/gds", "--lef", "build/lef"],
+                   cwd=folder, check=True, capture_output=True, env=dict(os.environ))
     return folder
 
 
@@ -47,7 +47,7 @@ def test_tight_spacing_passes_the_kit_drc_and_fails_ours(tmp_path):
                          cwd=copy, capture_output=True, text=True)
     report = json.loads((copy / "build" / "signoff" / "dipsel" / "report.json").read_text())
     items = {item["name"]: item["status"] for item in report["checks"]["drc"]["items"]}
-    assert items == {"dipsel__plat_1": "pass"}, run.stdout[-2000:]
+    assert items == {"dipsel__pgen_1": "pass", "dipsel__plat_1": "pass"}, run.stdout[-2000:]
 
     deck = tmp_path / "relaxed.drc"
     deck.write_text(relaxed.deck_text())

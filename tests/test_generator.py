@@ -216,3 +216,72 @@ def test_no_mcon_in_the_rail_band(plat_1):
     rail_band = [(net, y) for net, x, y in plat_1.mcon_points
                  if min(y, frame.HEIGHT - y) < frame.LI_RAIL_HALF + generator.WIDTHS["mcon"]]
     assert rail_band == []
+
+
+# GATE LENGTHS
+def long_pair(**changes):
+    """A short and a long inverter on one shared supply strip."""
+    fields = dict(
+        name="long_pair", p="Y [A] VPWR [Y] Z [Z] VPWR", n="Y [A] VGND [Y] Z [Z] VGND", pads="L U L",
+        lengths={1: 0.8},
+        routes=[li1("Y", "s0.n s0.p"), li1("Y", "s0.U c1.U"), li1("Z", "s2.n s2.p"), li1("Z", "s2.L c2.L")],
+        pins={"A": "c0.L", "Z": "s2.L"}, directions={"A": "INPUT", "Z": "OUTPUT"},
+    )
+    fields.update(changes)
+    return generator.Placement(**fields)
+
+
+def gate_edges(cell, index):
+    return cell.columns[index] - cell.half(index), cell.columns[index] + cell.half(index)
+
+
+def test_long_gate_is_drawn_at_its_length():
+    cell = compact(long_pair())
+    assert cell.markers() == []
+    assert cell.lengths == [0.15, 0.8, 0.15]
+    gates = (cell.region("poly") & cell.region("diff")).each()
+    assert sorted(round(polygon.bbox().width() * generator.DBU, 3) for polygon in gates) == [0.15] * 4 + [0.8] * 2
+
+
+def test_shared_strip_contact_sits_between_the_gate_edges():
+    cell = compact(long_pair())
+    licons = [box for net, box in cell.shapes["licon1"] if net == "VPWR"]
+    left, right = gate_edges(cell, 0)[1], gate_edges(cell, 1)[0]
+    space = generator.relaxed("licon.11")
+    shared = [box for box in licons if left < box.center().x * generator.DBU < right]
+    assert shared
+    for box in shared:
+        assert box.left * generator.DBU - left >= space - 1e-9
+        assert right - box.right * generator.DBU >= space - 1e-9
+
+
+def test_licon_over_a_gate_is_a_marker():
+    cell = Cell(long_pair()).build()
+    x = cell.columns[1]
+    cell.add("licon1", "VPWR", x - 0.085, 2.0, x + 0.085, 2.17)
+    assert any(rule == "licon.11" for rule, x, shortfall in cell.markers())
+
+
+@pytest.mark.parametrize("lengths, message", [
+    ({1: 0.1}, "under"), ({1: 0.802}, "grid"), ({3: 0.8}, "lengths name columns"), ({"1": 0.8}, "lengths name columns"),
+])
+def test_garbled_lengths_are_refused(lengths, message):
+    with pytest.raises(PlacementError, match=message):
+        Cell(long_pair(lengths=lengths))
+
+
+def test_pgen_1_has_no_relaxed_marker_and_one_long_gate():
+    cell = compact(PLACEMENTS["dipsel__pgen_1"])
+    assert cell.markers() == []
+    assert cell.lengths[1] == 1.3 and set(cell.lengths[:1] + cell.lengths[2:]) == {0.15}
+    assert cell.sites == 14
+
+
+@pytest.mark.parametrize("length, count", [(0.645, 1), (0.65, 2), (1.3, 2)])
+def test_long_gate_pad_holds_two_contacts_where_they_fit(length, count):
+    cell = compact(long_pair(lengths={1: length}))
+    x, y = cell.columns[1], cell.stack.rows["U"]
+    held = [box for net, box in cell.shapes["licon1"] if net == "Y" and abs(box.center().y * generator.DBU - y) < 1e-6
+            and abs(box.center().x * generator.DBU - x) < length / 2]
+    assert len(held) == count
+    assert cell.markers() == []

@@ -168,3 +168,141 @@ def test_results_of_different_corners_fail(key):
 def test_no_result_fails():
     with pytest.raises(LibertyError, match="no characterisation result"):
         liberty(LIBRARY, [], {})
+
+
+# PULSE GENERATOR
+# liberty_pgen_tt.json holds test figures written by hand, in the form that the characteriser writes.
+
+PULSE_RESULT = CASES / "liberty_pgen_tt.json"
+PULSE_AREA = 3.68 * 2.72
+
+
+def pulse_cell(tmp_path, result=None):
+    result = result or read_result(PULSE_RESULT)
+    return written(tmp_path, [result], {"dipsel__pgen_1": PULSE_AREA}).one("cell", "dipsel__pgen_1")
+
+
+def test_pulse_result_is_read():
+    result = read_result(PULSE_RESULT)
+    assert result["kind"] == "pulse" and "setup" not in result and "data" not in result["pins"]
+
+
+def test_pulse_generator_has_no_storage_group(tmp_path):
+    cell = pulse_cell(tmp_path)
+
+    assert cell.find("latch") == [] and cell.find("ff") == []
+    assert sorted(pin.names[0] for pin in cell.find("pin")) == ["CLK", "PULSE"]
+    assert [group.attributes["when"] for group in cell.find("leakage_power")] == ["!CLK", "CLK"]
+
+
+def test_pulse_output_arcs(tmp_path):
+    result = read_result(PULSE_RESULT)
+    output = pulse_cell(tmp_path, result).one("pin", "PULSE")
+
+    assert output.attributes["direction"] == "output"
+    assert "function" not in output.attributes
+    assert float(output.attributes["max_capacitance"]) == 0.03
+    rise, fall = timing(output, "combinational_rise"), timing(output, "combinational_fall")
+    assert rise.attributes == {"related_pin": "CLK", "timing_sense": "positive_unate",
+                               "timing_type": "combinational_rise"}
+    assert fall.attributes == {"related_pin": "CLK", "timing_sense": "negative_unate",
+                               "timing_type": "combinational_fall"}
+    assert sorted(group.kind for group in rise.groups) == ["cell_rise", "rise_transition"]
+    assert sorted(group.kind for group in fall.groups) == ["cell_fall", "fall_transition"]
+    assert rise.one("cell_rise").floats("index_2") == [result["loads"]]
+    assert rise.one("cell_rise").floats("values")[3][1] == pytest.approx(result["timing"][0]["cell_rise"][3][1])
+    assert fall.one("cell_fall").floats("values")[0][4] == pytest.approx(result["timing"][1]["cell_fall"][0][4])
+    assert fall.one("fall_transition").floats("values")[2][2] == pytest.approx(
+        result["timing"][1]["fall_transition"][2][2])
+
+    [power] = output.find("internal_power")
+    assert power.attributes == {"related_pin": "CLK"}
+    assert power.one("rise_power").floats("values")[1][3] == pytest.approx(
+        result["output_power"]["rise_power"][1][3])
+    assert power.one("fall_power").floats("values")[4][0] == pytest.approx(
+        result["output_power"]["fall_power"][4][0])
+
+
+def test_pulse_clock_pin(tmp_path):
+    result = read_result(PULSE_RESULT)
+    clock = pulse_cell(tmp_path, result).one("pin", "CLK")
+
+    assert clock.attributes["direction"] == "input" and clock.attributes["clock"] == "true"
+    assert float(clock.attributes["capacitance"]) == pytest.approx((0.0021 + 0.0019) / 2)
+    assert float(clock.attributes["rise_capacitance"]) == 0.0021
+    power = clock.one("internal_power")
+    assert power.one("fall_power").floats("values") == [pytest.approx(result["inputs"]["CLK"]["fall_power"])]
+
+    [width] = clock.find("timing")
+    assert width.attributes == {"related_pin": "CLK", "timing_type": "min_pulse_width"}
+    assert width.one("rise_constraint").floats("index_1") == [result["constraint_slews"]]
+    assert width.one("rise_constraint").floats("values") == [pytest.approx(result["min_pulse_width"]["high"])]
+    assert width.one("fall_constraint").floats("values") == [pytest.approx(result["min_pulse_width"]["low"])]
+
+
+def test_pulse_generator_and_latch_in_one_library(tmp_path):
+    latch, pulse = read_result(RESULT), read_result(PULSE_RESULT)
+    areas = {"dipsel__plat_1": AREA, "dipsel__pgen_1": PULSE_AREA}
+
+    together = liberty(LIBRARY, [pulse, latch], areas)
+
+    assert together == liberty(LIBRARY, [latch, pulse], areas)
+    alone = liberty(LIBRARY, [latch], areas)
+    assert alone.split("\n\n")[1] in together
+
+
+def test_pulse_result_without_output_power_fails(tmp_path):
+    result = json.loads(PULSE_RESULT.read_text())
+    del result["output_power"]
+    path = tmp_path / "result.json"
+    path.write_text(json.dumps(result))
+
+    with pytest.raises(LibertyError, match="lacks output_power"):
+        read_result(path)
+
+
+def test_result_of_an_unknown_kind_fails(tmp_path):
+    result = json.loads(PULSE_RESULT.read_text())
+    result["kind"] = "toggle"
+    path = tmp_path / "result.json"
+    path.write_text(json.dumps(result))
+
+    with pytest.raises(LibertyError, match="kind 'toggle'"):
+        read_result(path)
+
+
+def drop(path):
+    """A change that deletes the key at the end of path, a list of keys and indexes."""
+    def change(result):
+        *parents, last = path
+        for key in parents:
+            result = result[key]
+        del result[last]
+    return change
+
+
+@pytest.mark.parametrize("change, message", [
+    (drop(["timing", 1]), "holds 0 timing arcs of type combinational_fall"),
+    (drop(["timing", 0, "rise_transition"]), "combinational_rise arc lacks rise_transition"),
+    (drop(["inputs", "CLK", "fall_capacitance"]), "input CLK lacks fall_capacitance"),
+    (drop(["min_pulse_width", "low"]), "min_pulse_width lacks low"),
+    (drop(["output_power", "fall_power"]), "output_power lacks fall_power"),
+    (drop(["pins", "output"]), "pins lacks output"),
+    (drop(["timing", 0, "cell_rise", 4]), "cell_rise of the combinational_rise arc is not a table of 5 by 5"),
+    (drop(["min_pulse_width", "high", 2]), "min_pulse_width high is not a list of 3 numbers"),
+], ids=["fall arc", "rise transition", "capacitance", "low phase", "fall power", "output pin", "short table",
+        "short widths"])
+def test_pulse_result_missing_a_part_fails(change, message):
+    result = read_result(PULSE_RESULT)
+    change(result)
+
+    with pytest.raises(LibertyError, match=message):
+        liberty(LIBRARY, [result], {"dipsel__pgen_1": PULSE_AREA})
+
+
+def test_pulse_arc_of_the_wrong_sense_fails():
+    result = read_result(PULSE_RESULT)
+    result["timing"][1]["sense"] = "positive_unate"
+
+    with pytest.raises(LibertyError, match="combinational_fall arc is positive_unate from CLK, not negative_unate"):
+        liberty(LIBRARY, [result], {"dipsel__pgen_1": PULSE_AREA})

@@ -414,9 +414,12 @@ def test_missing_liberty_fails(tmp_path):
 ])
 def test_garbled_liberty_fails(tmp_path, old, new, message):
     text = LIBERTY.read_text()
-    assert old in text
+    # a header attribute is garbled where it stands, a table inside this cell's group
+    header = text[:text.index("cell (")]
+    start = 0 if old in header else text.index('cell ("%s")' % CELL)
+    assert old in text[start:]
     path = tmp_path / LIBERTY.name
-    path.write_text(text.replace(old, new, 1))
+    path.write_text(text[:start] + text[start:].replace(old, new, 1))
 
     with pytest.raises(LibertyParseError, match=re.escape(message)):
         read_figures(path)

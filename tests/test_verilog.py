@@ -1,10 +1,13 @@
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
+from dipsel.views.liberty import liberty, read_result
 from dipsel.views.libparse import parse
-from dipsel.views.verilog import LOAD_INDEX, SLEW_INDEX
+from dipsel.views.verilog import LOAD_INDEX, SLEW_INDEX, VerilogError, module
 
 ROOT = Path(__file__).parent.parent
 VERILOG = ROOT / "verilog"
@@ -14,7 +17,7 @@ NUMBER = r"(-?[0-9]+(?:\.[0-9]+)?)"
 EDGES = {"posedge": ("rising", "rise"), "negedge": ("falling", "fall")}
 
 PATH = re.compile(r"\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*%s\s*,\s*%s\s*\)\s*;$" % (NUMBER, NUMBER))
-EDGE_PATH = re.compile(r"\(\s*(posedge|negedge)\s+(\w+)\s*=>\s*\(\s*(\w+)\s*\+:\s*(\w+)\s*\)\s*\)\s*=\s*"
+EDGE_PATH = re.compile(r"\(\s*(posedge|negedge)\s+(\w+)\s*=>\s*\(\s*(\w+)\s*[+-]?:\s*(\w+)\s*\)\s*\)\s*=\s*"
                        r"\(\s*%s\s*,\s*%s\s*\)\s*;$" % (NUMBER, NUMBER))
 SETUPHOLD = re.compile(r"\$setuphold\s*\(\s*(posedge|negedge)\s+(\w+)\s*,\s*(posedge|negedge)\s+(\w+)\s*,\s*"
                        r"%s\s*,\s*%s\s*\)\s*;$" % (NUMBER, NUMBER))
@@ -61,6 +64,8 @@ def expected_lines(cell):
             related, kind = group.attributes.get("related_pin"), group.attributes.get("timing_type")
             if kind == "combinational":
                 expected.add(("path", related, name))
+            elif kind in ("combinational_rise", "combinational_fall"):
+                expected.add(("edge", "posedge", related, name))
             elif kind in ("rising_edge", "falling_edge"):
                 expected.add(("edge", "posedge" if kind == "rising_edge" else "negedge", related, name))
             elif kind.startswith("setup_") or kind.startswith("hold_"):
@@ -89,9 +94,10 @@ def claims(line):
         edge, clock, sink, _, rise, fall = match.groups()
         label = "(%s %s => %s)" % (edge, clock, sink)
         kind = EDGES[edge][0] + "_edge"
+        # a pulse generator's edges come from its two combinational arcs
         return ("edge", edge, clock, sink), [
-            (label + " rise", rise, sink, clock, kind, "cell_rise", SLEW_INDEX, LOAD_INDEX),
-            (label + " fall", fall, sink, clock, kind, "cell_fall", SLEW_INDEX, LOAD_INDEX)]
+            (label + " rise", rise, sink, clock, (kind, "combinational_rise"), "cell_rise", SLEW_INDEX, LOAD_INDEX),
+            (label + " fall", fall, sink, clock, (kind, "combinational_fall"), "cell_fall", SLEW_INDEX, LOAD_INDEX)]
     match = SETUPHOLD.match(line)
     if match:
         edge, clock, direction, data, setup, hold = match.groups()
@@ -109,13 +115,15 @@ def claims(line):
     return None, []
 
 
-def liberty_value(cell, pin_name, related, kind, table, row, column):
+def liberty_value(cell, pin_name, related, kinds, table, row, column):
+    """The entry of the first of kinds that the pin holds, and that kind."""
     pins = cell.find("pin", pin_name)
-    group = timing(pins[0], related, kind) if len(pins) == 1 else None
-    if group is None or len(group.find(table)) != 1:
-        return None
-    values = group.one(table).floats("values")
-    return values[row][column] if column is not None else values[0][row]
+    for kind in (kinds,) if isinstance(kinds, str) else kinds:
+        group = timing(pins[0], related, kind) if len(pins) == 1 else None
+        if group is not None and len(group.find(table)) == 1:
+            values = group.one(table).floats("values")
+            return (values[row][column] if column is not None else values[0][row]), kind
+    return None, " or ".join((kinds,) if isinstance(kinds, str) else kinds)
 
 
 def specify_problems(path, library):
@@ -145,7 +153,7 @@ def specify_problems(path, library):
             continue
         found.append(key)
         for label, written, pin_name, related, kind, table, row, column in checks:
-            expected = liberty_value(cell, pin_name, related, kind, table, row, column)
+            expected, kind = liberty_value(cell, pin_name, related, kind, table, row, column)
             if expected is None:
                 problems.append("%s: pin %s has no %s table in a %s group from %s" % (label, pin_name, table,
                                                                                       kind, related))
@@ -297,3 +305,132 @@ def test_wrong_port(tmp_path, library):
     path = variant(tmp_path, lambda text: re.sub(r"\bPULSE\b", "GATE", text))
     problems = port_problems(path, library.one("cell", "dipsel__plat_1"))
     assert problems == ["dipsel__plat_1 ports ['D', 'GATE', 'Q'], Liberty pins ['D', 'PULSE', 'Q']"]
+
+
+# PULSE GENERATOR MODEL
+# The model is written from the Liberty of liberty_pgen_tt.json, whose figures are test figures.
+
+PULSE_RESULT = ROOT / "tests" / "cases" / "liberty_pgen_tt.json"
+
+
+def pulse_library(tmp_path, change=None):
+    result = read_result(PULSE_RESULT)
+    if change:
+        change(result)
+    path = tmp_path / "dipsel__tt_025C_1v80.lib"
+    path.write_text(liberty("dipsel__tt_025C_1v80", [result], {"dipsel__pgen_1": 10.0}))
+    return parse(path)
+
+
+def pulse_model(tmp_path, library):
+    path = tmp_path / "dipsel__pgen_1.v"
+    path.write_text(module(library.one("cell", "dipsel__pgen_1"), "tt_025C_1v80"))
+    return path
+
+
+def test_pulse_model_follows_its_liberty(tmp_path):
+    library = pulse_library(tmp_path)
+    path = pulse_model(tmp_path, library)
+
+    assert specify_problems(path, library) == []
+    assert port_problems(path, library.one("cell", "dipsel__pgen_1")) == []
+
+
+def test_pulse_model_takes_the_stated_entries(tmp_path):
+    text = pulse_model(tmp_path, pulse_library(tmp_path)).read_text()
+
+    # cell_rise and cell_fall at the first slew and second load, widths at the first constraint slew
+    assert "(posedge CLK => (PULSE : CLK)) = (0.0850, 0.7070);" in text
+    assert "$width(posedge CLK, 0.6100);" in text
+    assert "$width(negedge CLK, 0.5200);" in text
+    assert "assign #(0.6220) clock_delayed = CLK;" in text
+    assert re.search(r"^module dipsel__pgen_1 \(PULSE, CLK\n`ifdef USE_POWER_PINS\n    , VPWR, VGND, VPB, VNB\n`endif",
+                     text, re.M)
+
+
+def remove_group(cell, pin, kind):
+    group = cell.one("pin", pin)
+    group.groups = [child for child in group.groups if child.attributes.get("timing_type") != kind]
+
+
+def test_pulse_liberty_without_the_falling_arc_fails(tmp_path):
+    library = pulse_library(tmp_path)
+    cell = library.one("cell", "dipsel__pgen_1")
+    remove_group(cell, "PULSE", "combinational_fall")
+
+    with pytest.raises(VerilogError, match="0 timing groups of type combinational_fall"):
+        module(cell, "tt_025C_1v80")
+
+
+def test_pulse_liberty_without_a_low_phase_fails(tmp_path):
+    library = pulse_library(tmp_path)
+    cell = library.one("cell", "dipsel__pgen_1")
+    width = timing(cell.one("pin", "CLK"), "CLK", "min_pulse_width")
+    width.groups = [child for child in width.groups if child.kind != "fall_constraint"]
+
+    with pytest.raises(VerilogError, match="has no fall_constraint"):
+        module(cell, "tt_025C_1v80")
+
+
+@pytest.mark.parametrize("fall, written", [(0.5999, False), (0.6001, True)])
+def test_pulse_just_either_side_of_its_rise_delay(tmp_path, fall, written):
+    # a 0.3 ns rise delay needs a pulse of 0.3 ns or more, so cell_fall must reach 0.6 ns
+    def change(result):
+        result["timing"][0]["cell_rise"][0][1] = 0.3
+        result["timing"][1]["cell_fall"][0][1] = fall
+
+    cell = pulse_library(tmp_path, change).one("cell", "dipsel__pgen_1")
+    if written:
+        assert "(posedge CLK => (PULSE : CLK)) = (0.3000, %.4f);" % fall in module(cell, "tt_025C_1v80")
+    else:
+        with pytest.raises(VerilogError, match="narrower than its 0.3000 ns rise delay"):
+            module(cell, "tt_025C_1v80")
+
+
+def compile_command(path, tmp_path):
+    if shutil.which("iverilog"):
+        return ["iverilog", "-g2012", "-DUSE_POWER_PINS", "-o", str(tmp_path / "model.vvp"), str(path)]
+    if shutil.which("yosys"):
+        return ["yosys", "-q", "-p", "read_verilog -DUSE_POWER_PINS %s" % path]
+    return None
+
+
+def test_pulse_model_compiles(tmp_path):
+    path = pulse_model(tmp_path, pulse_library(tmp_path))
+    command = compile_command(path, tmp_path)
+    if command is None:
+        pytest.fail("neither iverilog nor yosys is installed, so the model cannot be compiled")
+
+    done = subprocess.run(command, capture_output=True, text=True)
+
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
+TESTBENCH = """`timescale 1ns / 1ps
+module bench;
+    reg CLK = 0;
+    wire PULSE;
+    dipsel__pgen_1 dut (PULSE, CLK);
+    initial begin
+        $monitor("%0t %b", $realtime, PULSE);
+        #5 CLK = 1;
+        #5 CLK = 0;
+        #5 $finish;
+    end
+endmodule
+"""
+
+
+def test_pulse_model_edges_come_from_specify(tmp_path):
+    if not shutil.which("iverilog") or not shutil.which("vvp"):
+        pytest.fail("iverilog is not installed, so the model cannot be simulated")
+    path = pulse_model(tmp_path, pulse_library(tmp_path))
+    (tmp_path / "bench.v").write_text(TESTBENCH)
+    subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "bench.vvp"), str(tmp_path / "bench.v"),
+                    str(path)], check=True, capture_output=True)
+
+    done = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], check=True, capture_output=True, text=True)
+
+    # times in ps: CLK rises at 5 ns, and the path delays are 0.085 and 0.707 ns
+    changes = [line.split() for line in done.stdout.splitlines() if re.match(r"^\d+ [01x]$", line)]
+    assert [change for change in changes if int(change[0]) >= 5000] == [["5085", "1"], ["5707", "0"]]

@@ -1,3 +1,3 @@
-from dipsel.cells import plat
+from dipsel.cells import pgen, plat
 
-PLACEMENTS = {placement.name: placement for placement in plat.PLACEMENTS}
+PLACEMENTS = {placement.name: placement for placement in pgen.PLACEMENTS + plat.PLACEMENTS}

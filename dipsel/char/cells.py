@@ -8,6 +8,7 @@ LIMITS = ROOT / "signoff" / "dipsel.limits.toml"
 # GRIDS, IN NS AND PF
 SLEWS = (0.01, 0.04, 0.15, 0.5, 1.5)
 LOADS = (0.0005, 0.0025, 0.01, 0.04, 0.16)  # drive 1; a cell of drive N takes N times these
+PULSE_LOADS = (0.0005, 0.0025, 0.01, 0.02, 0.03)  # a pulse generator's own, the last being its max_capacitance
 CONSTRAINT_SLEWS = (0.01, 0.5, 1.5)
 
 
@@ -17,21 +18,23 @@ class CellError(RuntimeError):
 
 @dataclass(frozen=True)
 class Cell:
-    """A sequential cell as the characteriser sees it. For a latch, clock is the enable."""
+    """A clocked cell as the characteriser sees it. For a latch, clock is the enable; a pulse
+    generator has no data pin."""
     name: str
     kind: str
-    data: str
+    data: str | None
     clock: str
     output: str
     drive: int = 1
 
     @property
     def loads(self):
-        return tuple(load * self.drive for load in LOADS)
+        grid = PULSE_LOADS if self.kind == "pulse" else LOADS
+        return tuple(load * self.drive for load in grid)
 
     @property
     def inputs(self):
-        return (self.data, self.clock)
+        return tuple(pin for pin in (self.data, self.clock) if pin is not None)
 
 
 @dataclass(frozen=True)
@@ -46,7 +49,16 @@ CELLS = {cell.name: cell for cell in (
     Cell("dipsel__plat_1", "latch", data="D", clock="PULSE", output="Q"),
     Cell("sky130_fd_sc_hd__dlxtp_1", "latch", data="D", clock="GATE", output="Q"),
     Cell("sky130_fd_sc_hd__dfxtp_1", "flop", data="D", clock="CLK", output="Q"),
+    Cell("dipsel__pgen_1", "pulse", data=None, clock="CLK", output="PULSE"),
 )}
+
+# RATED LOAD OF A PULSE GENERATOR
+# The minimum CLK phases are found with these latches and the wire on PULSE. Each latch has its data
+# pin at VGND and RATED_OUTPUT on its output.
+RATED_LOAD_CELL = "dipsel__plat_1"
+RATED_LOAD_COUNT = 4
+RATED_WIRE = 0.01       # pF, lumped at PULSE
+RATED_OUTPUT = 0.001    # pF
 
 
 def corners(path=LIMITS):

@@ -6,15 +6,17 @@ import time
 from pathlib import Path
 
 from dipsel.char import plans
-from dipsel.char.benches import (DISTURBED, NS, PF, SUPPLIES, Bench, BenchError, output_wait,
-                                 settled_run)
-from dipsel.char.cells import CONSTRAINT_SLEWS, SLEWS, CellError, cell, corners
+from dipsel.char.benches import (DISTURBED, GUARD_WIDTH, NS, PF, STILL, SUPPLIES, Bench, BenchError, RatedLoad,
+                                 full_pulse, output_wait, require_peak, settled_run)
+from dipsel.char.cells import (CONSTRAINT_SLEWS, RATED_LOAD_CELL, RATED_LOAD_COUNT, RATED_OUTPUT, RATED_WIRE, SLEWS,
+                               CellError, cell, corners)
 from dipsel.char.ngspice import Session, SimulationError, batch, model_header
 from dipsel.char.search import Search, SearchError, bisect
 from dipsel.char.waves import MeasureError, ramp_time
 
 PJ = 1e-12
 NW = 1e-9
+SHORTEST_PHASE = 0.02 * NS   # a CLK phase this short must cut the pulse, or the search fails
 FAILURES = (SimulationError, MeasureError, BenchError, SearchError)
 
 
@@ -61,10 +63,11 @@ class Characteriser:
         with Point(cell, corner, "loading %s" % netlist):
             self.bench = Bench(session, cell, corner, netlist)
         self.session = session
+        self.rated_bench = None
 
     @property
     def transients(self):
-        return self.bench.transients
+        return self.bench.transients + (self.rated_bench.transients if self.rated_bench else 0)
 
     def run(self, build, load, slew):
         return settled_run(self.bench, build, load * PF, slew * NS)
@@ -169,6 +172,80 @@ class Characteriser:
                 low.append(worst(found[2:]) / NS)
         return high, low
 
+    # PULSE GENERATOR
+
+    def pulse_arc(self):
+        """Both edges of the pulse on every rising CLK edge, with the supply energy split at the
+        pulse's middle, and the energy and charge of the CLK edges at the first load."""
+        cell, clock = self.cell, self.cell.clock
+        rows, columns = len(SLEWS), len(self.loads)
+        result = {name: table(rows, columns) for name in
+                  ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "energy_rise", "energy_fall",
+                   "peak")}
+        charges = {True: [], False: []}
+        falling_energy = []
+        for i, slew in enumerate(SLEWS):
+            for j, load in enumerate(self.loads):
+                with Point(cell, self.corner, "%s to %s at slew %g ns, load %g pF" % (clock, cell.output, slew, load)):
+                    run = self.run(lambda wait: plans.pulse_arc(cell, self.vdd, slew * NS, wait), load, slew)
+                    [rising] = [event for event in run.plan.events if event.tag == "pulse"]
+                    [falling] = [event for event in run.plan.events if event.tag == "quiet"]
+                    top = run.peak(rising)
+                    require_peak(top, self.vdd, cell.output)
+                    if not run.holds(False, falling.start, falling.stop, STILL):
+                        raise MeasureError("%s moves %.3f of VDD from 0 after CLK falls"
+                                           % (cell.output, run.departure(False, falling.start, falling.stop)))
+                    leading = run.delay(rising, True)
+                    trailing = run.delay(rising, False)
+                    middle = rising.middle + (leading + trailing) / 2
+                    result["cell_rise"][i][j] = leading / NS
+                    result["cell_fall"][i][j] = trailing / NS
+                    result["rise_transition"][i][j] = run.transition(rising, True) / NS
+                    result["fall_transition"][i][j] = run.transition(rising, False) / NS
+                    result["energy_rise"][i][j] = (run.energy_between(rising.start, middle), middle - rising.start)
+                    result["energy_fall"][i][j] = (run.energy_between(middle, rising.stop), rising.stop - middle)
+                    result["peak"][i][j] = top / self.vdd
+                    if j == 0:
+                        charges[True].append(run.charge(rising))
+                        charges[False].append(run.charge(falling))
+                        falling_energy.append(run.energy(falling))
+        return result, charges, falling_energy
+
+    def clock_phases(self, load_netlist):
+        """Shortest CLK high and low phases at each constraint slew that keep the full pulse at the
+        rated load, which is loaded into the session as a second circuit."""
+        rated = RatedLoad(cell(RATED_LOAD_CELL), Path(load_netlist), RATED_LOAD_COUNT, RATED_WIRE * PF,
+                          RATED_OUTPUT * PF)
+        with Point(self.cell, self.corner, "loading the rated load from %s" % load_netlist):
+            self.rated_bench = Bench(self.session, self.cell, self.corner, self.bench.netlist, rated)
+        found = {"high": [], "low": [], "full_width": [], "full_peak": []}
+        previous = None
+        for slew in CONSTRAINT_SLEWS:
+            settle = output_wait(self.cell, self.loads[-1] * PF, slew * NS, 0)
+            with Point(self.cell, self.corner, "%s phases at slew %g ns, rated load" % (self.cell.clock, slew)):
+                plan, tests = plans.clock_phases(self.cell, self.vdd, slew * NS, settle, [settle, settle])
+                run = self.rated_bench.run(plan)
+                full, top = run.pulse(tests[0].start, tests[0].stop)
+                require_peak(top, self.vdd, "the full pulse")
+                # Phases go below the ramp time, where CLK becomes a triangle short of the far rail, so that
+                # the table holds the shortest phase at every slew and 0.7 times it cuts the pulse.
+                searches = [Search("%s phase" % kind, SHORTEST_PHASE, settle,
+                                   None if previous is None else previous[k]) for k, kind in enumerate(("high", "low"))]
+                phases = bisect(lambda candidates: self.judge_phases(slew, settle, full, candidates), searches)
+            previous = phases
+            found["high"].append(phases[0] / NS)
+            found["low"].append(phases[1] / NS)
+            found["full_width"].append(full / NS)
+            found["full_peak"].append(top / self.vdd)
+        return found
+
+    def judge_phases(self, slew, settle, full, candidates):
+        plan, tests = plans.clock_phases(self.cell, self.vdd, slew * NS, settle, candidates)
+        run = self.rated_bench.run(plan)
+        # The search keeps a point more of the width than the pulse bench asks, because at the bare 95%
+        # the bench's own run of the same phase fell 0.03 ps short at ss.
+        return [full_pulse(*run.pulse(test.start, test.stop), full, self.vdd, GUARD_WIDTH) for test in tests]
+
     def leakage(self):
         cell, corner = self.cell, self.corner
         with Point(cell, corner, "leakage states"):
@@ -206,7 +283,7 @@ class Characteriser:
             found = []
             for index, state in enumerate(states):
                 output = values["x%d.%s" % (index, cell.output.lower())]
-                if abs(output - (self.vdd if state[cell.output] else 0)) > 0.1 * self.vdd:
+                if abs(output - (self.vdd if state.get(cell.output, False) else 0)) > 0.1 * self.vdd:
                     raise CharacteriseError("%s at %s: state %s did not hold, %s is %.3g V"
                                             % (cell.name, corner.name, plans.when(state), cell.output, output))
                 power = -sum(self.vdd * values[name] for name in high_sources[index])
@@ -229,27 +306,8 @@ def internal_power(arc, pin_rise, pin_fall, loads, vdd, leakage):
     return rise, fall
 
 
-def characterise(cell, corner, netlist, folder, session=None):
-    started = time.monotonic()
-    # ngspice's BSIM4 parameter check writes bsim4v5.out into the working folder, so work in the run folder
-    folder = Path(folder).resolve()
-    netlist = Path(netlist).resolve()
-    if not netlist.is_file():
-        raise CharacteriseError("%s at %s: netlist %s does not exist (signoff extract writes it)"
-                                % (cell.name, corner.name, netlist))
-    folder.mkdir(parents=True, exist_ok=True)
-    os.chdir(folder)
-    session = session or Session()
-    work = Characteriser(session, cell, corner, netlist, folder)
-
-    phases = {}
-
-    def phase(name, step, *arguments):
-        begun, count = time.monotonic(), work.transients
-        result = step(*arguments)
-        phases[name] = {"transients": work.transients - count, "seconds": round(time.monotonic() - begun, 1)}
-        return result
-
+def sequential_figures(work, phase):
+    cell = work.cell
     pin_energy, charges = phase("input pins", work.pins)
     clock_arc, clock_charges = phase("clock arc", work.arc, plans.clock_arc, cell.clock, "non_unate")
     arcs = [clock_arc]
@@ -294,27 +352,105 @@ def characterise(cell, corner, netlist, folder, session=None):
 
     edge = "falling" if cell.kind == "latch" else "rising"
     return {
-        "cell": cell.name,
-        "kind": cell.kind,
-        "corner": corner.name,
-        "process": corner.process,
-        "vdd": corner.vdd,
-        "temperature": corner.temperature,
-        "pins": {"data": cell.data, "clock": cell.clock, "output": cell.output},
-        "units": {"time": "ns", "capacitance": "pF", "energy": "pJ", "leakage": "nW"},
-        "slews": list(SLEWS),
-        "loads": list(work.loads),
-        "constraint_slews": list(CONSTRAINT_SLEWS),
         "inputs": pins,
         "timing": timings,
         "setup": {"type": "setup_" + edge, "rise": constraint["setup_rise"], "fall": constraint["setup_fall"]},
         "hold": {"type": "hold_" + edge, "rise": constraint["hold_rise"], "fall": constraint["hold_fall"]},
         "min_pulse_width": {"high": high, "low": low or None},
         "leakage": leakage,
-        "transients": work.transients,
-        "seconds": round(time.monotonic() - started, 1),
-        "phases": phases,
     }
+
+
+def clock_pin(rise_charges, fall_charges, fall_energy, vdd):
+    """Figures of a pulse generator's CLK pin. Every rising CLK edge makes a pulse, so the whole
+    supply energy of that edge goes into the output's tables and the pin's rise_power is zero."""
+    return {
+        "rise_capacitance": worst(rise_charges) / vdd / PF,
+        "fall_capacitance": worst(fall_charges) / vdd / PF,
+        "rise_power": [0.0] * len(fall_energy),
+        "fall_power": [energy / PJ for energy in fall_energy],
+    }
+
+
+def pulse_figures(work, phase, load_netlist):
+    cell = work.cell
+    arc, charges, fall_energy = phase("pulse arc", work.pulse_arc)
+    leakage = phase("leakage", work.leakage)
+    # the rated load goes into the session as a second circuit, which every later run uses
+    widths = phase("clock phases", work.clock_phases, load_netlist)
+    mean_leakage = sum(state["value"] for state in leakage) / len(leakage) * NW
+
+    clock = clock_pin(charges[True], charges[False], fall_energy, work.vdd)
+    # both edges of the pulse come from the rising CLK edge
+    rise, fall = internal_power(arc, clock["rise_power"], clock["rise_power"], work.loads, work.vdd, mean_leakage)
+    return {
+        "inputs": {cell.clock: clock},
+        "timing": [
+            {"related": cell.clock, "type": "combinational_rise", "sense": "positive_unate",
+             "cell_rise": arc["cell_rise"], "rise_transition": arc["rise_transition"]},
+            {"related": cell.clock, "type": "combinational_fall", "sense": "negative_unate",
+             "cell_fall": arc["cell_fall"], "fall_transition": arc["fall_transition"]},
+        ],
+        "output_power": {"related": cell.clock, "rise_power": rise, "fall_power": fall},
+        "pulse_peak": arc["peak"],
+        "min_pulse_width": {"high": widths["high"], "low": widths["low"]},
+        "rated_load": {"cell": RATED_LOAD_CELL, "netlist": str(load_netlist), "count": RATED_LOAD_COUNT,
+                       "wire": RATED_WIRE, "output": RATED_OUTPUT, "full_width": widths["full_width"],
+                       "full_peak": widths["full_peak"]},
+        "leakage": leakage,
+    }
+
+
+def characterise(cell, corner, netlist, folder, session=None, load_netlist=None):
+    started = time.monotonic()
+    # ngspice's BSIM4 parameter check writes bsim4v5.out into the working folder, so work in the run folder
+    folder = Path(folder).resolve()
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise CharacteriseError("%s at %s: netlist %s does not exist (signoff extract writes it)"
+                                % (cell.name, corner.name, netlist))
+    if (load_netlist is not None) != (cell.kind == "pulse"):
+        raise CharacteriseError("%s at %s: a rated load netlist is %s" % (
+            cell.name, corner.name, "required for a pulse generator" if load_netlist is None
+            else "only for a pulse generator"))
+    if load_netlist is not None:
+        load_netlist = Path(load_netlist).resolve()
+        if not load_netlist.is_file():
+            raise CharacteriseError("%s at %s: rated load netlist %s does not exist"
+                                    % (cell.name, corner.name, load_netlist))
+    folder.mkdir(parents=True, exist_ok=True)
+    os.chdir(folder)
+    session = session or Session()
+    work = Characteriser(session, cell, corner, netlist, folder)
+
+    phases = {}
+
+    def phase(name, step, *arguments):
+        begun, count = time.monotonic(), work.transients
+        result = step(*arguments)
+        phases[name] = {"transients": work.transients - count, "seconds": round(time.monotonic() - begun, 1)}
+        return result
+
+    head = {
+        "cell": cell.name,
+        "kind": cell.kind,
+        "corner": corner.name,
+        "process": corner.process,
+        "vdd": corner.vdd,
+        "temperature": corner.temperature,
+        "pins": {key: pin for key, pin in (("data", cell.data), ("clock", cell.clock), ("output", cell.output))
+                 if pin is not None},
+        "units": {"time": "ns", "capacitance": "pF", "energy": "pJ", "leakage": "nW"},
+        "slews": list(SLEWS),
+        "loads": list(work.loads),
+        "constraint_slews": list(CONSTRAINT_SLEWS),
+    }
+    if cell.kind == "pulse":
+        body = pulse_figures(work, phase, load_netlist)
+    else:
+        body = sequential_figures(work, phase)
+    return {**head, **body, "transients": work.transients, "seconds": round(time.monotonic() - started, 1),
+            "phases": phases}
 
 
 def main(argv=None):
@@ -323,6 +459,8 @@ def main(argv=None):
     parser.add_argument("corner")
     parser.add_argument("--netlist", required=True, help="the netlist that signoff extract wrote")
     parser.add_argument("--out", required=True, help="JSON file of results")
+    parser.add_argument("--load-netlist", help="extracted netlist of the rated load cell %s, for a pulse generator"
+                        % RATED_LOAD_CELL)
     args = parser.parse_args(argv)
     try:
         chosen = cell(args.cell)
@@ -331,7 +469,8 @@ def main(argv=None):
             raise CellError("corner %s is not in the specification (%s)"
                             % (args.corner, ", ".join(table_of_corners)))
         out = Path(args.out).resolve()
-        result = characterise(chosen, table_of_corners[args.corner], args.netlist, out.with_suffix(""))
+        result = characterise(chosen, table_of_corners[args.corner], args.netlist, out.with_suffix(""),
+                              load_netlist=args.load_netlist)
     except (CellError, CharacteriseError, SimulationError, BenchError) as error:
         print("characterise: %s" % error, file=sys.stderr)
         return 1

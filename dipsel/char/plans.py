@@ -187,10 +187,62 @@ def pulse_widths(cell, vdd, slew, timing, candidates):
     return plan, tests
 
 
+# PULSE GENERATOR
+
+@dataclass
+class Phase:
+    """One minimum-phase test of a pulse generator: the first pulse in [start, stop] is judged."""
+    kind: str
+    start: float
+    stop: float
+
+
+def pulse_arc(cell, vdd, slew, wait):
+    """CLK rises from the operating point, where the chain has settled, and the pulse it makes is
+    over by the end of the edge's wait. Then CLK falls, which must leave the output low."""
+    plan = Plan(vdd, {cell.clock: False})
+    plan.edge(cell.clock, slew, True, wait, tag="pulse")
+    plan.edge(cell.clock, slew, False, wait, tag="quiet")
+    return plan
+
+
+def clock_phases(cell, vdd, slew, settle, candidates):
+    """A high phase test and then a low phase test in one transient, every edge at slew. The high
+    test raises CLK after a long low phase and drops it after the first candidate. The low test
+    drops CLK after a long high phase and raises it again after the second candidate. Phases run
+    from 50% to 50%, and the judged pulse has settle after its rising CLK edge to end."""
+    clock = cell.clock
+    high, low = candidates
+    ramp = ramp_time(slew)
+    plan = Plan(vdd, {clock: False})
+    tests = []
+
+    # high phase
+    rising = plan.now + ramp / 2
+    plan.at(clock, rising, slew, True)
+    plan.at(clock, rising + high, slew, False)
+    stop = max(rising + high + ramp / 2, rising + settle)
+    tests.append(Phase("high", rising - ramp / 2, stop))
+
+    # low phase
+    leading = stop + settle
+    falling = leading + settle
+    plan.at(clock, leading, slew, True)
+    plan.at(clock, falling, slew, False)
+    rising = falling + low
+    plan.at(clock, rising, slew, True)
+    tests.append(Phase("low", rising - ramp / 2, rising + settle))
+    plan.now = rising + settle
+    return plan, tests
+
+
 # STATIC STATES
 
 def states(cell):
-    """Every reachable (clock, data, output) state, as dicts of levels by pin."""
+    """Every reachable (clock, data, output) state, as dicts of levels by pin. A pulse generator's
+    states are its clock levels alone, since its output is low in both."""
+    if cell.kind == "pulse":
+        return [{cell.clock: False}, {cell.clock: True}]
     found = []
     for clock, data, output in product((False, True), repeat=3):
         if cell.kind == "latch" and clock and data != output:
@@ -206,6 +258,15 @@ def when(state):
 def state_walk(cell, vdd, wait):
     """One transient through every static state, and the time at the end of each dwell."""
     clock, data, output = cell.clock, cell.data, cell.output
+    if cell.kind == "pulse":
+        plan = Plan(vdd, {clock: False})
+        plan.now += wait
+        times = [plan.now]
+        plan.edge(clock, FAST, True, wait)
+        times.append(plan.now)
+        plan.now += QUIET
+        return plan, times
+
     latch = cell.kind == "latch"
     plan = Plan(vdd, {clock: latch, data: False})
     times = []

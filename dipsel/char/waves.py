@@ -139,3 +139,20 @@ def largest_departure(time, wave, reference, start, stop):
     inside = window(time, start, stop)
     ends = numpy.interp([start, stop], time, wave)
     return float(numpy.max(numpy.abs(numpy.concatenate((wave[inside], ends)) - reference)))
+
+
+def peak(time, wave, start, stop):
+    inside = window(time, start, stop)
+    ends = numpy.interp([start, stop], time, wave)
+    return float(numpy.max(numpy.concatenate((wave[inside], ends))))
+
+
+def pulse(time, wave, vdd, start, stop):
+    """50% width and peak of the first pulse in [start, stop]. A pulse that never reaches 50% has no
+    width, so a missing pulse measures as a cut one; a pulse that has not ended by stop fails."""
+    top = peak(time, wave, start, stop)
+    middle = DELAY_LEVEL * vdd
+    if top < middle:
+        return 0.0, top
+    rise = crossing(time, wave, middle, True, start, stop)
+    return crossing(time, wave, middle, False, rise, stop) - rise, top

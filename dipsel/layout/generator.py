@@ -43,6 +43,7 @@ class Placement:
     wn: float = 0.42
     wp: float = 0.63
     widths: dict = None               # column -> (wn, wp) for devices wider than the rows
+    lengths: dict = None              # column -> gate length for long-channel devices
     break_pads: tuple = ()            # (bN, net, L or U) gate contacts in the break of slot N
 
 
@@ -204,13 +205,14 @@ MET1_END = WIDTHS["mcon"] / 2 + relaxed("m1.5")
 
 
 # HORIZONTAL PLACE
-def base_gaps(p_slots, n_slots, internal):
-    gate, licon = WIDTHS["poly"], WIDTHS["licon1"]
-    contacted = gate + 2 * relaxed("licon.11") + licon
-    plain = gate + relaxed("poly.2")
-    broken = gate + 2 * END + relaxed("difftap.3")
+def base_gaps(p_slots, n_slots, internal, lengths):
+    licon = WIDTHS["licon1"]
     gaps = []
-    for p_slot, n_slot in zip(p_slots[1:-1], n_slots[1:-1]):
+    for index, (p_slot, n_slot) in enumerate(zip(p_slots[1:-1], n_slots[1:-1])):
+        gate = (lengths[index] + lengths[index + 1]) / 2
+        contacted = gate + 2 * relaxed("licon.11") + licon
+        plain = gate + relaxed("poly.2")
+        broken = gate + 2 * END + relaxed("difftap.3")
         need = 0
         for slot in (p_slot, n_slot):
             if len(slot) == 2:
@@ -225,7 +227,6 @@ def base_gaps(p_slots, n_slots, internal):
 
 END = relaxed("licon.11") + WIDTHS["licon1"] + relaxed("licon.5c")   # gate edge to the end of a contacted strip
 EDGE = relaxed("difftap.3") / 2                                          # diffusion to the cell edge
-SIDE = WIDTHS["poly"] / 2 + END + EDGE                                   # outer gate centre to the cell edge
 
 
 class Cell:
@@ -272,8 +273,18 @@ class Cell:
                                      % (placement.name, reference, pad))
             self.break_pads[reference] = (int(match.group(1)), net, pad)
 
+        # GATE LENGTHS
+        lengths = dict(placement.lengths or {})
+        if any(not isinstance(index, int) or not 0 <= index < len(self.gates) for index in lengths):
+            raise PlacementError("%s: lengths name columns %s of %d" % (placement.name, sorted(lengths), len(self.gates)))
+        for index, length in lengths.items():
+            if length < WIDTHS["poly"] - 1e-9 or abs(length - snap(length)) > 1e-9:
+                raise PlacementError("%s: gate length %r of column %d is under %.3f um or off the %.3f um grid"
+                                     % (placement.name, length, index, WIDTHS["poly"], GRID))
+        self.lengths = [round(lengths.get(index, WIDTHS["poly"]), 3) for index in range(len(self.gates))]
+
         # extras push an end or break contact away from its own gate; widen opens a gap as a whole
-        self.base = base_gaps(self.p_slots, self.n_slots, placement.internal)
+        self.base = base_gaps(self.p_slots, self.n_slots, placement.internal, self.lengths)
         self.widen = list(widen or [0.0] * len(self.base))
         self.extras = dict(extras or {})
         last = len(self.base) + 1
@@ -281,10 +292,10 @@ class Cell:
                        if len(self.p_slots[index]) == 2 or len(self.n_slots[index]) == 2}
         self.gaps = [round(base + widen + self.extra("s%dL" % (index + 1)) + self.extra("s%dR" % (index + 1)), 3)
                      for index, (base, widen) in enumerate(zip(self.base, self.widen))]
-        self.columns = [round(snap_up(SIDE) + self.extra("s0"), 3)]
+        self.columns = [round(snap_up(self.side(0)) + self.extra("s0"), 3)]
         for gap in self.gaps:
             self.columns.append(round(self.columns[-1] + gap, 3))
-        self.width = round(self.columns[-1] + snap_up(SIDE) + self.extra("s%d" % last), 3)
+        self.width = round(self.columns[-1] + snap_up(self.side(-1)) + self.extra("s%d" % last), 3)
         self.sites = math.ceil(round(self.width / frame.SITE_WIDTH, 6))
         self.shapes = {}                  # layer -> list of (net, box)
         self.mcon_points = []
@@ -292,6 +303,20 @@ class Cell:
 
     def extra(self, reference):
         return self.extras.get(reference, 0.0)
+
+    def half(self, index):
+        """Half the gate length of a column."""
+        return self.lengths[index] / 2
+
+    def pad_licons(self, index):
+        """Gate contacts of a column: two where its gate is long enough to enclose them by licon.8."""
+        licon = WIDTHS["licon1"]
+        two = 2 * licon + relaxed("licon.2") + 2 * relaxed("licon.8")
+        return 2 if self.lengths[index] >= two - 1e-9 else 1
+
+    def side(self, index):
+        """Outer gate centre to the cell edge."""
+        return self.half(index) + END + EDGE
 
     # REFERENCES
     def slot_x(self, reference, routed=True):
@@ -306,16 +331,17 @@ class Cell:
             raise PlacementError("%s: slot s%d has no break, so %s names nothing" % (self.placement.name, index, reference))
         if routed and not side and 0 < index < last and index in self.broken:
             raise PlacementError("%s: slot s%d is broken, name its side as s%dL or s%dR" % (self.placement.name, index, index, index))
-        inner = WIDTHS["poly"] / 2 + relaxed("licon.11") + WIDTHS["licon1"] / 2
+        inner = relaxed("licon.11") + WIDTHS["licon1"] / 2
         if index == 0:
-            return round(self.columns[0] - inner - self.extra("s0"), 3)
+            return round(self.columns[0] - self.half(0) - inner - self.extra("s0"), 3)
         if index == last:
-            return round(self.columns[-1] + inner + self.extra(reference), 3)
+            return round(self.columns[-1] + self.half(-1) + inner + self.extra(reference), 3)
         if side == "L":
-            return round(self.columns[index - 1] + inner + self.extra(reference), 3)
+            return round(self.columns[index - 1] + self.half(index - 1) + inner + self.extra(reference), 3)
         if side == "R":
-            return round(self.columns[index] - inner - self.extra(reference), 3)
-        return snap((self.columns[index - 1] + self.columns[index]) / 2)
+            return round(self.columns[index] - self.half(index) - inner - self.extra(reference), 3)
+        # the middle between the gate edges, which is off the middle of the centres beside a long gate
+        return snap((self.columns[index - 1] + self.columns[index]) / 2 + (self.half(index - 1) - self.half(index)) / 2)
 
     def x_of(self, reference):
         match = re.fullmatch(r"c(\d+)", reference)
@@ -354,20 +380,19 @@ class Cell:
 
     def draw_diffusion(self, row, slots):
         """One diffusion box per strip, from end contact to end contact or break."""
-        end = WIDTHS["poly"] / 2 + END
         last = len(slots) - 1
-        left = self.columns[0] - end - self.extra("s0")
+        left = self.columns[0] - self.half(0) - END - self.extra("s0")
         for index in range(1, last + 1):
             if index == last:
-                right = self.columns[-1] + end + self.extra("s%d" % last)
+                right = self.columns[-1] + self.half(-1) + END + self.extra("s%d" % last)
             elif len(slots[index]) == 2:
-                right = self.columns[index - 1] + end + self.extra("s%dL" % index)
+                right = self.columns[index - 1] + self.half(index - 1) + END + self.extra("s%dL" % index)
             else:
                 continue
             bottom, top = self.stack.diffusion(row, self.widths[row][index - 1])
             self.add("diff", None, left, bottom, right, top)
             if index < last:
-                left = self.columns[index] - end - self.extra("s%dR" % index)
+                left = self.columns[index] - self.half(index) - END - self.extra("s%dR" % index)
 
     def draw_rows(self):
         licon = WIDTHS["licon1"]
@@ -404,17 +429,22 @@ class Cell:
         for index, (x, net, pad) in enumerate(zip(self.columns, self.gates, self.pads)):
             bottom = stack.diffusion("n", self.widths["n"][index])[0]
             top = stack.diffusion("p", self.widths["p"][index])[1]
-            self.add("poly", net, x - half, bottom - cap, x + half, top + cap)
+            self.add("poly", net, x - self.half(index), bottom - cap, x + self.half(index), top + cap)
             if pad != "-":
-                pads.append((net, x, pad))
-        pads += [(net, self.break_pad_x(reference), pad) for reference, (index, net, pad) in self.break_pads.items()]
-        for net, x, pad in pads:
+                pads.append((net, x, pad, self.pad_licons(index)))
+        pads += [(net, self.break_pad_x(reference), pad, 1)
+                 for reference, (index, net, pad) in self.break_pads.items()]
+        for net, x, pad, count in pads:
             y = stack.rows[pad]
-            self.add("poly", net, x - licon / 2 - relaxed("licon.8"), y - licon / 2 - relaxed("licon.8a"),
-                     x + licon / 2 + relaxed("licon.8"), y + licon / 2 + relaxed("licon.8a"))
-            self.add("licon1", net, x - licon / 2, y - licon / 2, x + licon / 2, y + licon / 2)
-            self.add("li1", net, x - licon / 2 - relaxed("li.5"), y - WIRE["li1"] / 2,
-                     x + licon / 2 + relaxed("li.5"), y + WIRE["li1"] / 2)
+            # a long gate holds its contacts side by side along its length
+            span = count * licon + (count - 1) * relaxed("licon.2")
+            self.add("poly", net, x - span / 2 - relaxed("licon.8"), y - licon / 2 - relaxed("licon.8a"),
+                     x + span / 2 + relaxed("licon.8"), y + licon / 2 + relaxed("licon.8a"))
+            for number in range(count):
+                left = x - span / 2 + number * (licon + relaxed("licon.2"))
+                self.add("licon1", net, left, y - licon / 2, left + licon, y + licon / 2)
+            self.add("li1", net, x - span / 2 - relaxed("li.5"), y - WIRE["li1"] / 2,
+                     x + span / 2 + relaxed("li.5"), y + WIRE["li1"] / 2)
 
         for first, last, row in self.placement.bridges:
             ends = []
@@ -438,7 +468,7 @@ class Cell:
                 raise PlacementError("%s: bridge row %s is not N, P or M" % (self.placement.name, row))
             self.add("poly", net, x0 - half, y - half, x1 + half, y + half)
 
-        rows = [stack.rows[pad] for net, x, pad in pads]
+        rows = [stack.rows[pad] for net, x, pad, count in pads]
         if rows:
             margin = relaxed("licon.9")
             self.add("npc", None, 0, min(rows) - licon / 2 - margin, self.sites * frame.SITE_WIDTH,
@@ -558,6 +588,9 @@ class Cell:
         space("difftap.3", diff)
         space("licon.2", licon)
         separation("licon.11", diff_licon, gate)
+        # a separation check never sees a licon that overlaps the gate
+        for overlap in (diff_licon & gate).each():
+            found.append(("licon.11", overlap.bbox().center().x * DBU, relaxed("licon.11") + overlap.bbox().width() * DBU))
         separation("licon.14", poly_licon, diff)
         separation("licon.9+psd.5a", poly_licon, pdiff)
         space("li.3", self.region("li1"))

@@ -107,14 +107,19 @@ def entry(group, name, where, row, column=None):
 
 # FIGURES
 
+def units(header, path):
+    """Seconds, farads, watts and joules of one Liberty unit of time, load, leakage and internal power."""
+    farads = unit(header, "capacitive_load_unit", "f", path)
+    volts = unit(header, "voltage_unit", "V", path)
+    # internal power is energy in the load unit times the voltage unit squared
+    return (unit(header, "time_unit", "s", path), farads, unit(header, "leakage_power_unit", "W", path),
+            farads * volts ** 2)
+
+
 def figures(path, name):
     header, cell = read_cell(path, name)
     where = "cell %s in %s" % (name, path)
-    seconds = unit(header, "time_unit", "s", path)
-    farads = unit(header, "capacitive_load_unit", "f", path)
-    volts = unit(header, "voltage_unit", "V", path)
-    watts = unit(header, "leakage_power_unit", "W", path)
-    joules = farads * volts ** 2   # Liberty internal power is energy in load unit times voltage unit squared
+    seconds, farads, watts, joules = units(header, path)
 
     latch = single(cell, "latch", where)
     data = attribute(latch, "data_in", where + " latch")
@@ -168,6 +173,90 @@ def figures(path, name):
     corner = attribute(header, "default_operating_conditions", "library of %s" % path)
     return {"corner": corner, "path": str(path), "cell": name, "data": data, "enable": enable,
             "output": output.names[0], "figures": result, "point": point, "constraint_point": constraint_point}
+
+
+PULSE_FIGURES = (  # key, row label, unit, scale from SI, format
+    ("area", "Area", "um2", 1.0, "%.2f"),
+    ("clock_capacitance", "CLK capacitance", "fF", 1e15, "%.2f"),
+    ("leading", "CLK to PULSE rise delay", "ps", 1e12, "%.1f"),
+    ("width", "Pulse width", "ps", 1e12, "%.1f"),
+    ("high", "Minimum CLK high phase", "ps", 1e12, "%.1f"),
+    ("low", "Minimum CLK low phase", "ps", 1e12, "%.1f"),
+    ("energy", "Energy per clock", "fJ", 1e15, "%.2f"),
+    ("leakage", "Leakage", "pW", 1e12, "%.2f"),
+)
+
+
+def pulse_figures(path, name):
+    """Figures of a pulse generator, with PULSE tables read at the first slew and the last load."""
+    header, cell = read_cell(path, name)
+    where = "cell %s in %s" % (name, path)
+    seconds, farads, watts, joules = units(header, path)
+
+    outputs = [candidate for candidate in cell.find("pin") if candidate.attributes.get("direction") == "output"]
+    if len(outputs) != 1:
+        raise ComparisonError("%s has %d output pins" % (where, len(outputs)))
+    output = outputs[0]
+    output_where = "%s pin %s" % (where, output.names[0])
+    leading = single(output, "timing", output_where, timing_type="combinational_rise")
+    trailing = single(output, "timing", output_where, timing_type="combinational_fall")
+    clock = attribute(leading, "related_pin", output_where + " timing combinational_rise")
+    if attribute(trailing, "related_pin", output_where + " timing combinational_fall") != clock:
+        raise ComparisonError("%s has its two arcs from different pins" % output_where)
+    clock_pin = pin(cell, clock, where)
+    clock_where = "%s pin %s" % (where, clock)
+
+    last = len(numbers(single(leading, "cell_rise", output_where), "index_2", output_where)[0]) - 1
+    rise, slew, load = entry(leading, "cell_rise", output_where + " combinational_rise", SLEW_INDEX, last)
+    fall, _, _ = entry(trailing, "cell_fall", output_where + " combinational_fall", SLEW_INDEX, last)
+    result = {"area": float(attribute(cell, "area", where)),
+              "clock_capacitance": float(attribute(clock_pin, "capacitance", clock_where)) * farads,
+              "leading": rise * seconds, "width": (fall - rise) * seconds}
+
+    widths = single(clock_pin, "timing", clock_where, timing_type="min_pulse_width")
+    result["high"] = entry(widths, "rise_constraint", clock_where + " min_pulse_width", CONSTRAINT_INDEX)[0] * seconds
+    result["low"] = entry(widths, "fall_constraint", clock_where + " min_pulse_width", CONSTRAINT_INDEX)[0] * seconds
+
+    power = single(output, "internal_power", output_where, related_pin=clock)
+    power_where = "%s internal_power from %s" % (output_where, clock)
+    input_power = single(clock_pin, "internal_power", clock_where)
+    input_where = clock_where + " internal_power"
+    result["energy"] = (entry(power, "rise_power", power_where, SLEW_INDEX, last)[0]
+                        + entry(power, "fall_power", power_where, SLEW_INDEX, last)[0]
+                        + entry(input_power, "rise_power", input_where, SLEW_INDEX)[0]
+                        + entry(input_power, "fall_power", input_where, SLEW_INDEX)[0]) * joules
+    result["leakage"] = float(attribute(cell, "cell_leakage_power", where)) * watts
+    corner = attribute(header, "default_operating_conditions", "library of %s" % path)
+    return {"corner": corner, "path": str(path), "cell": name, "clock": clock, "output": output.names[0],
+            "figures": result, "point": (slew * seconds, load * farads)}
+
+
+def pulse_section(results):
+    first = results[0]
+    lines = ["# %s" % first["cell"], "",
+             "%s makes one pulse on %s from each rising edge of %s. Its figures are read from the same Liberty "
+             "files as above, with the %s tables at the first input slew and the last load, which is the "
+             "max_capacitance of %s." % (first["cell"], first["output"], first["clock"], first["output"],
+                                         first["output"]), "",
+             "- CLK to PULSE rise delay is cell_rise of the combinational_rise arc.",
+             "- Pulse width is cell_fall of the combinational_fall arc less that cell_rise, the time between the "
+             "50% crossings of the pulse into the lumped load.",
+             "- The minimum CLK phases are the rise_constraint and fall_constraint of the min_pulse_width group "
+             "of CLK at the first slew.",
+             "- Energy per clock is the rise_power and fall_power of PULSE plus those of CLK, for one rising and "
+             "one falling CLK edge. It excludes the energy that switches the load.",
+             "- Leakage is cell_leakage_power.", "",
+             "| Figure | %s |" % " | ".join(result["corner"] for result in results),
+             "|---|%s" % ("---|" * len(results))]
+    for key, label, figure_unit, scale, form in PULSE_FIGURES:
+        lines.append("| %s (%s) | %s |" % (label, figure_unit, " | ".join(form % (result["figures"][key] * scale)
+                                                                        for result in results)))
+    lines += ["", "The PULSE point is %s. Read from %s." % (
+        ", ".join("%s input slew and %s load at %s" % (picoseconds(result["point"][0]),
+                                                       femtofarads(result["point"][1]), result["corner"])
+                  for result in results),
+        ", ".join(result["path"] for result in results)), ""]
+    return lines
 
 
 def corners(pairs, cells):
@@ -226,7 +315,7 @@ def pins(role, key, ours, kit):
     return "The %s is %s on %s and %s on %s." % (role, ours[key], ours["cell"], kit[key], kit["cell"])
 
 
-def document(rows, run):
+def document(rows, run, pulse=None):
     ours, kit = rows[0]
     slew, load, constraint = ORDINALS[SLEW_INDEX], ORDINALS[LOAD_INDEX], ORDINALS[CONSTRAINT_INDEX]
     lines = [
@@ -263,6 +352,8 @@ def document(rows, run):
     ]
     for ours, kit in rows:
         lines += corner_section(ours, kit)
+    if pulse:
+        lines += pulse_section([pulse_figures(ours["path"], pulse) for ours, kit in rows])
     return "\n".join(lines)
 
 
@@ -272,11 +363,12 @@ def main(argv=None):
     parser.add_argument("--pair", nargs=2, action="append", required=True, metavar=("OURS", "KIT"),
                         help="Liberty files of one corner, ours first; repeat for each corner")
     parser.add_argument("--cells", nargs=2, required=True, metavar=("OURS", "KIT"))
+    parser.add_argument("--pulse", help="a pulse generator in our Liberty files, tabulated after the latches")
     parser.add_argument("--run", required=True, help="command and commit that made the Liberty files")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)
     try:
-        text = document(corners(arguments.pair, arguments.cells), arguments.run)
+        text = document(corners(arguments.pair, arguments.cells), arguments.run, arguments.pulse)
     except (ComparisonError, OSError) as error:
         print("comparison: error: %s" % error, file=sys.stderr)
         return 1

@@ -6,7 +6,12 @@ from pathlib import Path
 
 GENERATOR = "dipsel/views/liberty.py"
 KEYS = ("cell", "kind", "corner", "vdd", "temperature", "pins", "slews", "loads", "constraint_slews",
-        "inputs", "timing", "setup", "hold", "min_pulse_width", "leakage")
+        "inputs", "timing", "min_pulse_width", "leakage")
+KIND_KEYS = {"latch": ("setup", "hold"), "flop": ("setup", "hold"), "pulse": ("output_power",)}
+PULSE_ARCS = (  # timing type, sense, tables
+    ("combinational_rise", "positive_unate", ("cell_rise", "rise_transition")),
+    ("combinational_fall", "negative_unate", ("cell_fall", "fall_transition")),
+)
 TEMPLATES = (  # group, name, variables
     ("lu_table_template", "delay_template", ("input_net_transition", "total_output_net_capacitance")),
     ("power_lut_template", "power_outputs", ("input_transition_time", "total_output_net_capacitance")),
@@ -37,7 +42,32 @@ def read_result(path):
     missing = [key for key in KEYS if key not in result]
     if missing:
         raise LibertyError("%s lacks %s" % (path, ", ".join(missing)))
+    if result["kind"] not in KIND_KEYS:
+        raise LibertyError("%s is of kind %r, which has no Liberty form" % (path, result["kind"]))
+    missing = [key for key in KIND_KEYS[result["kind"]] if key not in result]
+    if missing:
+        raise LibertyError("%s lacks %s" % (path, ", ".join(missing)))
     return result
+
+
+def field(mapping, key, where):
+    if not isinstance(mapping, dict) or key not in mapping:
+        raise LibertyError("%s lacks %s" % (where, key))
+    return mapping[key]
+
+
+def grid(values, rows, columns, where):
+    """values, checked to be a table of rows by columns numbers, or a list of rows numbers."""
+    shaped = isinstance(values, list) and len(values) == rows
+    if shaped and columns is None:
+        shaped = all(isinstance(value, (int, float)) for value in values)
+    elif shaped:
+        shaped = all(isinstance(line, list) and len(line) == columns
+                     and all(isinstance(value, (int, float)) for value in line) for line in values)
+    if not shaped:
+        raise LibertyError("%s is not %s" % (where, "a list of %d numbers" % rows if columns is None
+                                             else "a table of %d by %d numbers" % (rows, columns)))
+    return values
 
 
 def lef_area(paths, cell):
@@ -123,22 +153,17 @@ def header(name, corner, vdd, temperature, slews, loads, constraint_slews):
     return lines
 
 
-def cell_lines(result, area):
-    name = result["cell"]
-    data, clock, output = (result["pins"][key] for key in ("data", "clock", "output"))
-    slews, loads, constraint_slews = result["slews"], result["loads"], result["constraint_slews"]
-    leakage = result["leakage"]
+def cell_head(name, area, leakage):
     lines = ['    cell ("%s") {' % name, "        area : %s;" % number(area),
              "        cell_leakage_power : %s;" % number(sum(state["value"] for state in leakage) / len(leakage))]
     for state in leakage:
         lines += ["        leakage_power () {", "            value : %s;" % number(state["value"]),
                   '            when : "%s";' % state["when"], "        }"]
-    if result["kind"] == "latch":
-        lines += ['        latch ("IQ", "IQ_N") {', '            data_in : "%s";' % data,
-                  '            enable : "%s";' % clock, "        }"]
-    else:
-        lines += ['        ff ("IQ", "IQ_N") {', '            clocked_on : "%s";' % clock,
-                  '            next_state : "%s";' % data, "        }"]
+    return lines
+
+
+def pg_pin_lines():
+    lines = []
     for pin, kind, bias, _ in PG_PINS:
         lines += ['        pg_pin ("%s") {' % pin, '            pg_type : "%s";' % kind,
                   '            voltage_name : "%s";' % pin]
@@ -147,21 +172,71 @@ def cell_lines(result, area):
         else:
             lines.append('            physical_connection : "device_layer";')
         lines.append("        }")
+    return lines
+
+
+def input_pin_lines(pin, figures, is_clock, slews):
+    """An input pin up to the end of its internal_power group, the pin's own group left open."""
+    rise, fall = figures["rise_capacitance"], figures["fall_capacitance"]
+    lines = ['        pin ("%s") {' % pin, '            direction : "input";',
+             '            clock : "%s";' % ("true" if is_clock else "false"),
+             "            capacitance : %s;" % number((rise + fall) / 2),
+             "            rise_capacitance : %s;" % number(rise),
+             "            fall_capacitance : %s;" % number(fall),
+             "            max_transition : %s;" % number(slews[-1]),
+             '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";',
+             "            internal_power () {"]
+    table("rise_power", "power_inputs", lines, 16, slews, values=figures["rise_power"])
+    table("fall_power", "power_inputs", lines, 16, slews, values=figures["fall_power"])
+    lines.append("            }")
+    return lines
+
+
+def width_lines(clock, widths, constraint_slews):
+    lines = ["            timing () {", '                related_pin : "%s";' % clock,
+             "                timing_type : min_pulse_width;"]
+    table("rise_constraint", "width_template", lines, 16, constraint_slews, values=widths["high"])
+    if widths.get("low"):
+        table("fall_constraint", "width_template", lines, 16, constraint_slews, values=widths["low"])
+    lines.append("            }")
+    return lines
+
+
+def output_power_lines(related, rise, fall, slews, loads):
+    lines = ["            internal_power () {", '                related_pin : "%s";' % related]
+    table("rise_power", "power_outputs", lines, 16, slews, loads, rise)
+    table("fall_power", "power_outputs", lines, 16, slews, loads, fall)
+    lines.append("            }")
+    return lines
+
+
+def arc_lines(arc, names, slews, loads):
+    lines = ["            timing () {", '                related_pin : "%s";' % arc["related"],
+             "                timing_sense : %s;" % arc["sense"],
+             "                timing_type : %s;" % arc["type"]]
+    for name in names:
+        table(name, "delay_template", lines, 16, slews, loads, arc[name])
+    lines.append("            }")
+    return lines
+
+
+def cell_lines(result, area):
+    if result["kind"] == "pulse":
+        return pulse_cell_lines(result, area)
+    name = result["cell"]
+    data, clock, output = (result["pins"][key] for key in ("data", "clock", "output"))
+    slews, loads, constraint_slews = result["slews"], result["loads"], result["constraint_slews"]
+    lines = cell_head(name, area, result["leakage"])
+    if result["kind"] == "latch":
+        lines += ['        latch ("IQ", "IQ_N") {', '            data_in : "%s";' % data,
+                  '            enable : "%s";' % clock, "        }"]
+    else:
+        lines += ['        ff ("IQ", "IQ_N") {', '            clocked_on : "%s";' % clock,
+                  '            next_state : "%s";' % data, "        }"]
+    lines += pg_pin_lines()
 
     for pin in (data, clock):
-        figures = result["inputs"][pin]
-        rise, fall = figures["rise_capacitance"], figures["fall_capacitance"]
-        lines += ['        pin ("%s") {' % pin, '            direction : "input";',
-                  '            clock : "%s";' % ("true" if pin == clock else "false"),
-                  "            capacitance : %s;" % number((rise + fall) / 2),
-                  "            rise_capacitance : %s;" % number(rise),
-                  "            fall_capacitance : %s;" % number(fall),
-                  "            max_transition : %s;" % number(slews[-1]),
-                  '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";',
-                  "            internal_power () {"]
-        table("rise_power", "power_inputs", lines, 16, slews, values=figures["rise_power"])
-        table("fall_power", "power_inputs", lines, 16, slews, values=figures["fall_power"])
-        lines.append("            }")
+        lines += input_pin_lines(pin, result["inputs"][pin], pin == clock, slews)
         if pin == data:
             for group in (result["setup"], result["hold"]):
                 lines += ["            timing () {", '                related_pin : "%s";' % clock,
@@ -172,30 +247,68 @@ def cell_lines(result, area):
                       group["fall"])
                 lines.append("            }")
         else:
-            widths = result["min_pulse_width"]
-            lines += ["            timing () {", '                related_pin : "%s";' % clock,
-                      "                timing_type : min_pulse_width;"]
-            table("rise_constraint", "width_template", lines, 16, constraint_slews, values=widths["high"])
-            if widths.get("low"):
-                table("fall_constraint", "width_template", lines, 16, constraint_slews, values=widths["low"])
-            lines.append("            }")
+            lines += width_lines(clock, result["min_pulse_width"], constraint_slews)
         lines.append("        }")
 
     lines += ['        pin ("%s") {' % output, '            direction : "output";', '            function : "IQ";',
               "            max_capacitance : %s;" % number(loads[-1]),
               '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
     for arc in result["timing"]:
-        lines += ["            internal_power () {", '                related_pin : "%s";' % arc["related"]]
-        table("rise_power", "power_outputs", lines, 16, slews, loads, arc["rise_power"])
-        table("fall_power", "power_outputs", lines, 16, slews, loads, arc["fall_power"])
-        lines.append("            }")
+        lines += output_power_lines(arc["related"], arc["rise_power"], arc["fall_power"], slews, loads)
     for arc in result["timing"]:
-        lines += ["            timing () {", '                related_pin : "%s";' % arc["related"],
-                  "                timing_sense : %s;" % arc["sense"],
-                  "                timing_type : %s;" % arc["type"]]
-        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            table(name, "delay_template", lines, 16, slews, loads, arc[name])
-        lines.append("            }")
+        lines += arc_lines(arc, ("cell_rise", "cell_fall", "rise_transition", "fall_transition"), slews, loads)
+    lines += ["        }", "    }"]
+    return lines
+
+
+def pulse_cell_lines(result, area):
+    """A pulse generator: no storage group, and an output without function, since no Boolean
+    function of CLK gives the pulse."""
+    name = result["cell"]
+    where = "result of %s" % name
+    clock = field(result["pins"], "clock", where + " pins")
+    output = field(result["pins"], "output", where + " pins")
+    slews, loads, constraint_slews = result["slews"], result["loads"], result["constraint_slews"]
+    rows, columns, widths = len(slews), len(loads), len(constraint_slews)
+
+    figures = field(result["inputs"], clock, where + " inputs")
+    for key in ("rise_capacitance", "fall_capacitance"):
+        field(figures, key, "%s input %s" % (where, clock))
+    for key in ("rise_power", "fall_power"):
+        grid(field(figures, key, "%s input %s" % (where, clock)), rows, None, "%s %s of %s" % (where, key, clock))
+    phases = result["min_pulse_width"]
+    for key in ("high", "low"):
+        grid(field(phases, key, where + " min_pulse_width"), widths, None, "%s min_pulse_width %s" % (where, key))
+    power = result["output_power"]
+    if field(power, "related", where + " output_power") != clock:
+        raise LibertyError("%s output_power is related to %s, not %s" % (where, power["related"], clock))
+    for key in ("rise_power", "fall_power"):
+        grid(field(power, key, where + " output_power"), rows, columns, "%s output_power %s" % (where, key))
+    arcs = []
+    for kind, sense, names in PULSE_ARCS:
+        found = [arc for arc in result["timing"] if isinstance(arc, dict) and arc.get("type") == kind]
+        if len(found) != 1:
+            raise LibertyError("%s holds %d timing arcs of type %s" % (where, len(found), kind))
+        arc = found[0]
+        label = "%s %s arc" % (where, kind)
+        if field(arc, "related", label) != clock or field(arc, "sense", label) != sense:
+            raise LibertyError("%s %s arc is %s from %s, not %s from %s"
+                               % (where, kind, arc["sense"], arc["related"], sense, clock))
+        for table_name in names:
+            grid(field(arc, table_name, label), rows, columns, "%s %s of the %s arc" % (where, table_name, kind))
+        arcs.append((arc, names))
+
+    lines = cell_head(name, area, result["leakage"])
+    lines += pg_pin_lines()
+    lines += input_pin_lines(clock, figures, True, slews)
+    lines += width_lines(clock, phases, constraint_slews)
+    lines.append("        }")
+    lines += ['        pin ("%s") {' % output, '            direction : "output";',
+              "            max_capacitance : %s;" % number(loads[-1]),
+              '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
+    lines += output_power_lines(clock, power["rise_power"], power["fall_power"], slews, loads)
+    for arc, names in arcs:
+        lines += arc_lines(arc, names, slews, loads)
     lines += ["        }", "    }"]
     return lines
 

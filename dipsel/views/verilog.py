@@ -33,10 +33,78 @@ def ns(value):
     return "%.4f" % value
 
 
+def ports(name, output, inputs):
+    lines = ["module %s (%s" % (name, ", ".join([output] + inputs)),
+             "`ifdef USE_POWER_PINS",
+             "    , VPWR, VGND, VPB, VNB",
+             "`endif",
+             ");",
+             "    output %s;" % output]
+    lines += ["    input %s;" % pin for pin in inputs]
+    lines += ["`ifdef USE_POWER_PINS"] + ["    input %s;" % pin for pin in ("VPWR", "VGND", "VPB", "VNB")] + ["`endif"]
+    return lines
+
+
+def header(name, corner):
+    return [
+        "// %s, written by %s from the %s Liberty; do not edit." % (name, GENERATOR, corner),
+        "// Delays are its entries at the first input slew and the second load, constraints at the first slews.",
+        "`timescale 1ns / 1ps",
+        "`celldefine",
+    ]
+
+
+def pulse_module(cell, corner):
+    """A pulse generator: PULSE is high from each rising CLK edge for the pulse width, and low
+    otherwise."""
+    name = cell.names[0]
+    inputs = [pin for pin in cell.find("pin") if pin.attributes.get("direction") == "input"]
+    outputs = [pin for pin in cell.find("pin") if pin.attributes.get("direction") == "output"]
+    if len(inputs) != 1 or len(outputs) != 1:
+        raise VerilogError("cell %s has %d inputs and %d outputs, not one of each" % (name, len(inputs), len(outputs)))
+    clock_pin, output = inputs[0], outputs[0]
+    clock, out = clock_pin.names[0], output.names[0]
+    if clock_pin.attributes.get("clock") != "true":
+        raise VerilogError("input %s of cell %s is no clock" % (clock, name))
+
+    rise = entry(timing(output, clock, "combinational_rise"), "cell_rise", SLEW_INDEX, LOAD_INDEX)
+    fall = entry(timing(output, clock, "combinational_fall"), "cell_fall", SLEW_INDEX, LOAD_INDEX)
+    width = timing(clock_pin, clock, "min_pulse_width")
+    if width.find("fall_constraint") == []:
+        raise VerilogError("the min_pulse_width group of %s in cell %s has no fall_constraint" % (clock, name))
+    # A simulator takes the larger of a path delay and the model's own delay, so the pulse ends at
+    # cell_fall. A pulse narrower than the rise delay, though, would be swallowed by the path.
+    if not fall - rise >= rise:
+        raise VerilogError("cell %s: a pulse from %s to %s ns is narrower than its %s ns rise delay"
+                           % (name, ns(rise), ns(fall), ns(rise)))
+
+    lines = header(name, corner) + ports(name, out, [clock])
+    lines += [
+        "",
+        "    // The width is CLK delayed by cell_fall less cell_rise, and the specify delays place both edges.",
+        "    wire clock_delayed;",
+        "    assign #(%s) clock_delayed = %s;" % (ns(fall - rise), clock),
+        "    wire pulse = %s & ~clock_delayed;" % clock,
+        "    buf (%s, pulse);" % out,
+        "",
+        "    specify",
+        "        (posedge %s => (%s : %s)) = (%s, %s);" % (clock, out, clock, ns(rise), ns(fall)),
+        "        $width(posedge %s, %s);" % (clock, ns(entry(width, "rise_constraint", 0))),
+        "        $width(negedge %s, %s);" % (clock, ns(entry(width, "fall_constraint", 0))),
+        "    endspecify",
+        "endmodule",
+        "`endcelldefine",
+        "",
+    ]
+    return "\n".join(lines)
+
+
 def module(cell, corner):
     name = cell.names[0]
     latch = cell.find("latch")
     flop = cell.find("ff")
+    if not latch and not flop:
+        return pulse_module(cell, corner)
     if len(latch) + len(flop) != 1:
         raise VerilogError("cell %s has neither one latch nor one ff group" % name)
     storage = (latch or flop)[0]
@@ -60,28 +128,7 @@ def module(cell, corner):
     hold = timing(data_pin, clock, "hold_falling" if latch else "hold_rising")
     width = timing(clock_pin, clock, "min_pulse_width")
 
-    lines = [
-        "// %s, written by %s from the %s Liberty; do not edit." % (name, GENERATOR, corner),
-        "// Delays are its entries at the first input slew and the second load, constraints at the first slews.",
-        "`timescale 1ns / 1ps",
-        "`celldefine",
-        "module %s (%s, %s, %s" % (name, out, data, clock),
-        "`ifdef USE_POWER_PINS",
-        "    , VPWR, VGND, VPB, VNB",
-        "`endif",
-        ");",
-        "    output %s;" % out,
-        "    input %s;" % data,
-        "    input %s;" % clock,
-        "`ifdef USE_POWER_PINS",
-        "    input VPWR;",
-        "    input VGND;",
-        "    input VPB;",
-        "    input VNB;",
-        "`endif",
-        "",
-        "    reg state;",
-    ]
+    lines = header(name, corner) + ports(name, out, [data, clock]) + ["", "    reg state;"]
     if latch:
         lines += ["    always @(%s or %s)" % (data, clock), "        if (%s)" % clock, "            state = %s;" % data]
     else:

@@ -1,0 +1,31 @@
+// dipsel__pgen_1, written by dipsel/views/verilog.py from the tt_025C_1v80 Liberty; do not edit.
+// Delays are its entries at the first input slew and the second load, constraints at the first slews.
+`timescale 1ns / 1ps
+`celldefine
+module dipsel__pgen_1 (PULSE, CLK
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output PULSE;
+    input CLK;
+`ifdef USE_POWER_PINS
+    input VPWR;
+    input VGND;
+    input VPB;
+    input VNB;
+`endif
+
+    // The width is CLK delayed by cell_fall less cell_rise, and the specify delays place both edges.
+    wire clock_delayed;
+    assign #(0.8175) clock_delayed = CLK;
+    wire pulse = CLK & ~clock_delayed;
+    buf (PULSE, pulse);
+
+    specify
+        (posedge CLK => (PULSE : CLK)) = (0.1016, 0.9191);
+        $width(posedge CLK, 0.8351);
+        $width(negedge CLK, 0.5072);
+    endspecify
+endmodule
+`endcelldefine
