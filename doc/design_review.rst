@@ -58,7 +58,9 @@ First review
      - The minimum write pulse is found with pulses whose edges match the measured ones, and
        the pulse peak must reach 0.9 VPWR. The kit comparison quotes pulsed-latch setup, hold
        and clock-to-Q from CLK.
-     - pending: pulse bench, pulse_margin, pulse_swing, pulse4_margin and pulse4_swing
+     - pulse bench (dipsel/pulse/bench.py, tests/test_pulse_bench.py) and pulse_swing under
+       ``signoff run``. Pending: pulse_margin until dplat_1 is drawn, the pgen_4 rows, and the
+       comparison from CLK
    * - R6
      - major
      - Under signoff's last-resort bench, the CLK to PULSE arcs are never compared with
@@ -66,7 +68,11 @@ First review
      - Signoff first judges the pulse generators with function-less PULSE arcs. If it cannot,
        the bench also checks both CLK to PULSE delays and PULSE slews at one grid point
        within 5% or 2 ps of the tables.
-     - pending: pulse bench, pulse_arcs and pulse4_arcs
+     - signoff's logic and arcs checks could not judge pgen_1 (no second level of PULSE, no
+       input sequence that shows a delay), so pgen_1 stands on the pulse bench, whose
+       pulse_arcs row compares both delays and both slews at 0.04 ns and 10 fF.
+       tests/test_pulse_second.py compares the width, CLK capacitance and energy with decks
+       of its own. Pending: pulse4_arcs
    * - R7
      - major
      - On the kit's plain SPICE, dfxtp_1 comes out 6% to 42% fast against the kit's tables
@@ -101,7 +107,8 @@ First review
        ngspice settings the size loads at ss (100, 25 and -40 C) without a fatal message, so that
        case stays in the test as a listed miss. The same runs gave 51.6 uA at ss against 18.8 uA
        at tt for this size, so long-channel devices keep away from W 0.42 to 0.43 um, L 0.45 to
-       0.51 um.
+       0.51 um. pgen_1's long stage (nfet 0.42 um and pfet 0.63 um, L = 1.3 um) passes the
+       test at all three corners.
    * - R11
      - minor
      - Full DRC and LVS on the patched fault copies in pytest repeat work and were left out
@@ -156,8 +163,9 @@ schematic netlist, because the cells involved are not drawn yet. The decks are i
      - min_pulse_width_high and min_pulse_width_low on CLK of each pulse generator, taken as
        the shortest phases that keep the full pulse at rated load (width within 95% and peak at
        0.9 VPWR or more), go into Liberty and the datasheet.
-     - pending: spec rows pulse_clock_phases and pulse4_clock_phases in signoff/dipsel.toml,
-       pulse bench and characteriser
+     - the characteriser's minimum CLK phases of pgen_1 (tests/test_char_pulse.py) and
+       pulse_clock_phases under ``signoff run``. The phases are timing groups of type
+       min_pulse_width, as R17 asks. Pending: pulse4_clock_phases and the datasheet
 
 Review of the supply tabs and the layout gate
 =============================================
@@ -216,4 +224,7 @@ rows and settled the ct.4 conflict at the rails.
      - Minimum pulse widths are timing groups of timing_type min_pulse_width, which signoff
        simulates at the value and 30% short of it. The own row also requires the pulse to be
        cut at 0.7 times the stated value.
-     - pending: pgen_1, its Liberty and the pulse bench (pulse_clock_phases)
+     - pulse_clock_phases under ``signoff run``. signoff does not simulate pgen_1's
+       min_pulse_width groups, because pgen_1 stands on the pulse bench, so the bench runs
+       both sides at every slew of the table. The phase search goes below the CLK ramp, so
+       0.7 times the value cuts the pulse at the slow slews too

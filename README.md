@@ -6,7 +6,7 @@ DIPSEL is a library of radiation-aware pulsed latches and single-phase flip-flop
 
 | Cell | Function | State |
 |---|---|---|
-| dipsel__pgen_1 | pulse generator, drive 1 | not drawn yet |
+| dipsel__pgen_1 | pulse generator, drive 1 | drawn, LEF written, characterised at three corners |
 | dipsel__plat_1 | pulsed latch, transparent while PULSE is high | drawn, LEF written, characterised at three corners |
 | dipsel__dplat_1 | pulsed latch with DICE storage | not drawn yet |
 | dipsel__tspcff_1 | true single-phase flip-flop | not drawn yet |
@@ -24,6 +24,13 @@ Its output inverter is the widest single-finger stage that fits inside the kit's
 | D | input | data |
 | PULSE | input | write enable, active high |
 | Q | output | stored data |
+
+dipsel__pgen_1 delays CLK through three inverters to CLK_D_B and takes the NAND of CLK and CLK_D_B into an output inverter. PULSE rises one NAND and one inverter after CLK rises and falls when CLK_D_B falls, so a falling CLK gives no pulse and PULSE is 0 in every static state. The second inverter of the chain is long-channel (L = 1.3 um, nfet 0.42 um, pfet 0.63 um) and sets the width. The first inverter is of minimum length, so the CLK pin stays small, and so is the third, so that the long stage drives only a small gate. The output stage is plat_1's (pfet 0.95 um, nfet 0.61 um). The cell is 14 sites wide, 17.517 um2 (`make views` at 8a6eff4). The long gate is drawn at its length by the generator, and CLK_D reaches its gate through a poly bridge from a contact in the break beside it.
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | clock, one pulse per rising edge |
+| PULSE | output | pulse to the PULSE pins of pulsed latches |
 
 ## Set-up
 
@@ -65,7 +72,7 @@ Inputs are straight ramps whose 20% to 80% time is the table's slew, and the out
 
 | Table | Index | Points |
 |---|---|---|
-| delay, slew, output internal power | input slew, load | 0.01, 0.04, 0.15, 0.5, 1.5 ns by 0.5, 2.5, 10, 40, 160 fF at drive 1 |
+| delay, slew, output internal power | input slew, load | 0.01, 0.04, 0.15, 0.5, 1.5 ns by 0.5, 2.5, 10, 40, 160 fF at drive 1 (a pulse generator's loads are its own) |
 | input internal power | input slew | 0.01, 0.04, 0.15, 0.5, 1.5 ns |
 | setup, hold | clock slew, data slew | 0.01, 0.5, 1.5 ns each |
 | minimum pulse width | clock slew | 0.01, 0.5, 1.5 ns |
@@ -83,11 +90,61 @@ A pulsed latch is written as a latch. Its latch group has data_in D and enable P
 
 The same characteriser runs on sky130_fd_sc_hd__dlxtp_1 and dfxtp_1, from netlists that `signoff extract signoff/kitref.toml` writes from the kit's layout, into lib/kitref__CORNER.lib. `signoff run signoff/kitref.toml` holds those tables to the kit's own with its reference check, whose bound for extracted netlists is a median error of 10%. This is the independent check of the characteriser. It passes at tt with a median of 6.5%. At ss and ff the medians are 11.1% and 19.7%, with our tables faster than the kit's at ss and slower at ff, and signoff's own re-simulation of the kit's ss and ff tables on the same netlists shows the same bias, so those two corners carry no lib in signoff/kitref.toml and stand in signoff/pending with their figures. tests/test_second_simulation.py compares energy, leakage, pin capacitance, setup and hold of plat_1 with decks of its own, more tightly than signoff's re-simulation does. doc/comparison.md, written by dipsel/views/comparison.py, sets plat_1 beside dlxtp_1 at each corner. At tt (`make` at a2c522b) plat_1 is 1.25 times the area of dlxtp_1, its PULSE to Q delay is 0.71 times the GATE to Q delay of dlxtp_1 at 10 ps and 2.5 fF, its setup is 1.05 times, its enable pin has 2.16 times the capacitance and a write takes 0.71 times the energy. Its hold of -106 ps against -25 ps means that D may change up to 106 ps before the trailing edge of PULSE and still be held.
 
+## Pulse generator
+
+### Sizing
+
+pgen_1 is rated for four PULSE pins of the pulsed latch and 10 fF of wire. Until dplat_1 is drawn, the rated load is four extracted plat_1 PULSE pins, which Liberty counts as 17.2 fF, so the net is 27 fF. Its output stage is the drive-1 stage of plat_1, so into 30 fF PULSE rises in 347 ps at tt, 477 ps at ss and 311 ps at ff (20% to 80%, `make` at 8a6eff4). Three limits set the width.
+
+- At ss the pulse must be at least 1.5 times the slower write pulse of plat_1 and of a DICE latch. tests/cases/write_pulse_ss.sp drives both with straight ramps of pgen_1's edges at ss (432 ps rising, 192 ps falling) and finds the shortest pulse that writes both values: 400 ps for the extracted plat_1 and 380 ps for a schematic DICE latch of the dplat_1 plan with 0.42 um devices, in 10 ps steps. The pulse must therefore be 600 ps or more at ss.
+- The pulse must peak at 0.9 VPWR at every corner, also into its max_capacitance of 30 fF. This binds at ff, where the chain is fastest against the output edge, and it asks for about 0.39 ns at ff.
+- The tt pulse should be short, because the hold of every pulsed latch from CLK is about the pulse width. It is 0.71 ns, far over the 0.25 ns that the comparison aims at, because a drive-1 pulse into this load needs its width to reach 0.9 VPWR. In the sizing runs below, a 0.32 ns pulse at tt peaked at 0.85 VPWR.
+
+The chain has one long-channel stage. Sizing runs on schematics and on extracted candidate layouts, with scripts outside the repository, chose its length. Two stages of L = 0.8 um gave 0.80 ns at tt. One stage of L = 1.2 um gave 0.35 ns at ff, peaking at 0.94 VPWR into the rated load, and one of 1.25 um peaked at 0.895 VPWR into 30 fF at ff. L = 1.3 um keeps 0.91 VPWR into 30 fF at ff. A long stage of hvt pfet and nfet speeds up from ss to ff by a factor of 3, against 1.5 for the output edge, so the ss pulse comes out twice the 600 ps it needs.
+
+### Liberty
+
+PULSE has no function, because no Boolean function describes a pulse, and two arcs from CLK: a positive_unate combinational_rise arc for the leading edge and a negative_unate combinational_fall arc whose cell_fall is the time from rising CLK to the trailing edge. Its loads are 0.5, 2.5, 10, 20 and 30 fF, and max_capacitance is 30 fF. A characterisation run fails if the pulse peaks under 0.9 VPWR at any table point.
+
+- The pulse's supply energy is split at the middle between its 50% crossings into PULSE's rise_power and fall_power, each less half the load's C V². CLK's rise_power is 0, since a rising CLK always makes a pulse, and its fall_power holds the falling edge, which resets the chain.
+- The minimum CLK high and low phases are a timing group of type min_pulse_width on CLK. Each is the shortest phase, 50% to 50% with both edges at the table's slew, after which the pulse into the rated load keeps 96% of the width it has after long phases and peaks at 0.9 VPWR or more. The pulse bench asks for 95%, and the point between them keeps the two simulations from disagreeing at the boundary, as they did by 0.03 ps at ss. The search runs down to 20 ps, below the CLK ramp, so at slow slews a phase can be a triangle that falls short of the far rail. A latch's minimum pulse width never goes below the ramp.
+- The rated load is loaded into the same ngspice session after the tables and leakage. The phase searches take 41 of a session's 67 transients and 85% to 89% of its time, because each transient holds four extracted latches.
+- The Verilog model makes PULSE from CLK and CLK delayed by the pulse width, and its specify path from rising CLK to PULSE carries cell_rise and cell_fall. With iverilog's specify delays the edges land at exactly those two times (tests/test_verilog.py).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| CLK to PULSE rise delay, 10 ps CLK slew, 30 fF (ps) | 318.6 | 473.3 | 266.8 |
+| Pulse width into 30 fF (ps) | 701.3 | 1189.3 | 388.0 |
+| Pulse width into the rated load (ps) | 715.1 | 1207.5 | 405.0 |
+| Pulse peak into the rated load (VPWR) | 1.005 | 1.011 | 0.975 |
+| Lowest peak over the tables (VPWR) | 0.987 | 1.002 | 0.913 |
+| Minimum CLK high phase, 10 ps CLK slew (ps) | 849.1 | 1392.5 | 549.3 |
+| Minimum CLK low phase, 10 ps CLK slew (ps) | 521.2 | 811.6 | 357.3 |
+| CLK capacitance (fF) | 3.92 | 3.87 | 3.97 |
+| Energy per clock, less the load's C V² (fJ) | 81.19 | 65.36 | 85.43 |
+
+The figures come from `make` at 8a6eff4, which ran the three pgen_1 sessions in 166 to 205 s each with 67 transients. doc/comparison.md holds them beside plat_1.
+
+### Sign-off
+
+signoff cannot judge pgen_1 with its logic and arcs checks, because PULSE is 0 in every static state. On a trial configuration the logic check found no second level of PULSE in any input sequence, with or without vectors, and the arcs check found no input sequence that shows a delay. pgen_1 therefore takes signoff's last-resort bench: its [[cell]] names the pulse bench, whose rows pulse_swing, pulse_clock_phases and pulse_arcs stand in for logic and arcs. This is the one exception in the library, and it leaves pgen_1's pin capacitance, leakage and energy without signoff's re-simulation.
+
+The pulse bench (dipsel/pulse/bench.py, [[bench]] pulse1) takes pgen_1 from the netlist that signoff hands it and the rated load's latches from `signoff extract`, since a bench's netlist holds only its own cell. The latches and the wire are lumped at the PULSE node, because a C-only extraction has no wire resistance, so the far pin is that node.
+
+| Figure | Meaning |
+|---|---|
+| peak_fraction | peak of the pulse over VPWR, into the rated load with long CLK phases, least over the CLK slews 0.01, 0.5 and 1.5 ns |
+| width_ns | 50% width of that pulse, least over the same slews |
+| phase_misses | runs at each slew that disagree: the Liberty's minimum high and low phases must keep the pulse (95% of its width, 0.9 VPWR), and 0.7 times them must cut it |
+| arc_misses | cell_rise, cell_fall, rise_transition and fall_transition at 0.04 ns and 10 fF that differ from ngspice by more than 5% or 2 ps |
+
+pulse_margin stays pending until dplat_1 is drawn, and with it the margin figure. tests/test_pulse_second.py runs two decks of its own on the extracted netlist at tt: the pulse width against cell_fall less cell_rise at 0.04 ns and 10 fF, and the CLK charge and the supply energy of a rising and a falling CLK edge against the Liberty at 10 ps and 30 fF, each within 5%, which catches a factor of 2, a swapped edge and the load's C V² left in.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| dipsel/ | Python package: tech (layer map, rule table, layout limits), layout (generator, frame), cells (placements), char (characteriser), views (LEF, Liberty, Verilog and comparison writers), checks (device bins, relaxed deck, contacts, layout gate) |
+| dipsel/ | Python package: tech (layer map, rule table, layout limits), layout (generator, frame), cells (placements), char (characteriser), views (LEF, Liberty, Verilog and comparison writers), checks (device bins, relaxed deck, contacts, layout gate), pulse (pulse bench) |
 | cells/ | hand-written CDL, one file per cell |
 | lef/ | LEF written by dipsel/views/lef.py, committed |
 | lib/ | Liberty per corner, written by dipsel/views/liberty.py, committed (dipsel__CORNER.lib for our cells, kitref__CORNER.lib for the kit reference) |

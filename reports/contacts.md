@@ -45,8 +45,4 @@ Each overlap of two connected layers that holds a single cut is measured for the
 | dipsel__plat_1 | li1 / mcon / met1 | (0.305, 1.905) | 0.19 by 0.25 um li1/met1 overlap, two mcons need it 0.63 um tall |
 | dipsel__plat_1 | li1 / mcon / met1 | (3.195, 1.905) | 0.19 by 0.25 um li1/met1 overlap, two mcons need it 0.63 um tall |
 
-Misses: 1
-
-| Cell | Layers | Place | Holds | Could hold |
-|---|---|---|---|---|
-| dipsel__pgen_1 | poly / licon1 / li1 | (1.557, 1.430) | 1 | 2 |
+Misses: 0
