@@ -64,6 +64,26 @@ def test_poly_over_licon_on_one_pair_of_sides(tmp_path, reach, caught):
     assert ("licon.8a" in rules_of(markers(tmp_path, shapes))) is caught
 
 
+OVERLAP_MISS = pytest.mark.xfail(strict=True, reason=(
+    "the deck's licon.11 is a separation check, which KLayout does not run between shapes that overlap, so a "
+    "diffusion licon on the gate gives no marker; the generator checks the overlap itself"))
+
+
+@pytest.mark.parametrize("left, caught", [
+    (0.07, False), (0.075, True),
+    pytest.param(0.2, True, marks=OVERLAP_MISS), pytest.param(0.29, True, marks=OVERLAP_MISS),
+])
+def test_diffusion_licon_beside_and_on_a_gate(tmp_path, left, caught):
+    # the gate runs from 0.3 to 0.45 um, so a licon from left to left + 0.17 um keeps 0.13 - left to it
+    shapes = [
+        ("diff.drawing", (-0.3, 0, 1.0, 0.6)),
+        ("poly.drawing", (0.3, -0.15, 0.45, 0.75)),
+        ("licon1.drawing", (left, 0.2, left + 0.17, 0.37)),
+        ("li1.drawing", (left - 0.01, 0.1, left + 0.18, 0.5)),
+    ]
+    assert ("licon.11" in rules_of(markers(tmp_path, shapes))) is caught
+
+
 def test_mcon_flush_with_li1_is_caught(tmp_path):
     shapes = [("li1.drawing", (0, 0, 0.17, 0.5)), ("mcon.drawing", (0, 0.1, 0.17, 0.27)),
               ("met1.drawing", (-0.04, 0.03, 0.21, 0.34))]

@@ -46,3 +46,20 @@ That is 27.6 core-minutes for the nine sessions, or 1.8 to 5.5 core-minutes a se
 | total | 620 |
 
 The sessions took 111 to 128 s for plat_1, 142 to 175 s for dlxtp_1 and 239 to 318 s for dfxtp_1, 27.6 core-minutes in all. The 2-core figure above was not repeated for this commit.
+
+## With pgen_1
+
+`bash .ci/run` at 93bc7d7, on a clean clone with an empty HOME on this 8-core machine, passed in 774 s, 154 s more than at 346fa51.
+
+| Step | Seconds |
+|---|---|
+| apt packages (make, patch) | 3 |
+| venv from requirements.txt | 97 |
+| layouts and LEF | 6 |
+| characterisation, 4 cells by 3 corners, 8 sessions at once | 353 |
+| pytest, with the pulse bench and its second simulations | 170 |
+| `signoff run signoff/dipsel.toml`, with the pulse bench at three corners | 116 |
+| `signoff run signoff/kitref.toml` | 15 |
+| total | 774 |
+
+The three pgen_1 sessions took 175, 184 and 187 s, 9.1 core-minutes, most of it in the minimum CLK phase searches at the rated load. All twelve sessions came to 32.9 core-minutes. The 2-core run was not repeated.
