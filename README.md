@@ -25,7 +25,7 @@ Its output inverter is the widest single-finger stage that fits inside the kit's
 | PULSE | input | write enable, active high |
 | Q | output | stored data |
 
-dipsel__pgen_1 delays CLK through three inverters to CLK_D_B and takes the NAND of CLK and CLK_D_B into an output inverter. PULSE rises one NAND and one inverter after CLK rises and falls when CLK_D_B falls, so a falling CLK gives no pulse and PULSE is 0 in every static state. The second inverter of the chain is long-channel (L = 1.3 um, nfet 0.42 um, pfet 0.63 um) and sets the width. The first inverter is of minimum length, so the CLK pin stays small, and so is the third, so that the long stage drives only a small gate. The output stage is plat_1's (pfet 0.95 um, nfet 0.61 um). The cell is 14 sites wide, 17.517 um2 (`make views` at 8a6eff4). The long gate is drawn at its length by the generator, and CLK_D reaches its gate through a poly bridge from a contact in the break beside it.
+dipsel__pgen_1 delays CLK through three inverters to CLK_D_B and takes the NAND of CLK and CLK_D_B into an output inverter. PULSE rises one NAND and one inverter after CLK rises and falls when CLK_D_B falls, so a falling CLK gives no pulse and PULSE is 0 in every static state. The second inverter of the chain is long-channel (L = 1.3 um, nfet 0.42 um, pfet 0.63 um) and sets the width. The first inverter is of minimum length, so the CLK pin stays small, and so is the third, so that the long stage drives only a small gate. The output stage is plat_1's (pfet 0.95 um, nfet 0.61 um), the widest single fingers the frame holds, against the kit's 1.0 and 0.65 um. The cell is 14 sites wide, 17.517 um2 (`make views` at 8a6eff4). The long gate is drawn at its length by the generator, and CLK_D reaches its gate through a poly bridge from a contact in the break beside it.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -138,7 +138,15 @@ The pulse bench (dipsel/pulse/bench.py, [[bench]] pulse1) takes pgen_1 from the 
 | phase_misses | runs at each slew that disagree: the Liberty's minimum high and low phases must keep the pulse (95% of its width, 0.9 VPWR), and 0.7 times them must cut it |
 | arc_misses | cell_rise, cell_fall, rise_transition and fall_transition at 0.04 ns and 10 fF that differ from ngspice by more than 5% or 2 ps |
 
-pulse_margin stays pending until dplat_1 is drawn, and with it the margin figure. tests/test_pulse_second.py runs two decks of its own on the extracted netlist at tt: the pulse width against cell_fall less cell_rise at 0.04 ns and 10 fF, and the CLK charge and the supply energy of a rising and a falling CLK edge against the Liberty at 10 ps and 30 fF, each within 5%, which catches a factor of 2, a swapped edge and the load's C V² left in.
+`signoff run` in `bash .ci/run` at 93bc7d7 printed these figures, and pulse_swing, pulse_clock_phases and pulse_arcs passed at every corner.
+
+| Corner | peak_fraction | width_ns | phase_misses | arc_misses |
+|---|---|---|---|---|
+| tt_025C_1v80 | 1.0054 | 0.71504 | 0 | 0 |
+| ss_100C_1v60 | 1.0115 | 1.2077 | 0 | 0 |
+| ff_n40C_1v95 | 0.97582 | 0.40499 | 0 | 0 |
+
+pulse_margin stays pending until dplat_1 is drawn, and with it the margin figure. It is one of the bench's rows, so signoff's logic item for pgen_1, which the bench stands in for, stays pending too. tests/test_pulse_second.py runs two decks of its own on the extracted netlist at tt: the pulse width against cell_fall less cell_rise at 0.04 ns and 10 fF, and the CLK charge and the supply energy of a rising and a falling CLK edge against the Liberty at 10 ps and 30 fF, each within 5%, which catches a factor of 2, a swapped edge and the load's C V² left in.
 
 ## Layout of the repository
 
