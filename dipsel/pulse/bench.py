@@ -9,6 +9,8 @@ from pathlib import Path
 import numpy
 
 from dipsel.char.benches import OPTIONS
+from dipsel.char.cells import RATED_LOAD_CELL, RATED_LOAD_COUNT, RATED_OUTPUT, RATED_WIRE
+from dipsel.char.cells import cell as clocked_cell
 from dipsel.char.ngspice import SimulationError, run_deck
 from dipsel.char.waves import MeasureError, Wave, crossing, delay, ramp_time, transition, window
 from dipsel.views import libparse
@@ -23,7 +25,7 @@ FF = 1e-15
 ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR",
                "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 SUPPLY_NETS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
-OUTPUT_LOAD = 1 * FF  # on Q of each load cell
+OUTPUT_LOAD = RATED_OUTPUT * PF  # on Q of each load cell, as the characteriser
 WAVES = "waves.txt"
 
 # TIMING OF THE RUNS
@@ -528,10 +530,11 @@ def main(argv=None, environment=None):
     parser = argparse.ArgumentParser(prog="python -m dipsel.pulse.bench",
                                      description="Pulse width, peak, CLK phases and arcs of a pulse generator.")
     parser.add_argument("--cell", default="dipsel__pgen_1", help="pulse generator, from SIGNOFF_NETLIST only")
-    parser.add_argument("--load-cell", default="dipsel__plat_1")
-    parser.add_argument("--load-pin", default="PULSE")
-    parser.add_argument("--load-count", type=int, default=4)
-    parser.add_argument("--wire", type=float, default=10, help="fF on PULSE beside the load cells")
+    # the characteriser's rated load, so that the bench judges its phases at the same load
+    parser.add_argument("--load-cell", default=RATED_LOAD_CELL)
+    parser.add_argument("--load-pin", default=clocked_cell(RATED_LOAD_CELL).clock)
+    parser.add_argument("--load-count", type=int, default=RATED_LOAD_COUNT)
+    parser.add_argument("--wire", type=float, default=round(RATED_WIRE * PF / FF, 6), help="fF on PULSE beside the load cells")
     parser.add_argument("--load-netlist", action="append", default=[],
                         help="netlist read for a load cell that SIGNOFF_NETLIST lacks (repeatable)")
     parser.add_argument("--liberty", help="default lib/dipsel__$SIGNOFF_CORNER.lib")
