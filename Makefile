@@ -43,10 +43,10 @@ build/views.done: $(VENV)/installed $(CELLS_SOURCES)
 # LAYOUT GATE
 # Relaxed rules and contacts of every cell against the layout limits and the dipsel-own:layout rows.
 check: views
-	$(PYTHON) -m dipsel.checks.layout --gds build/gds --reports build/reports
+	$(PYTHON) -m dipsel.checks.layout --gds build/gds --out build/reports
 
 release: views characterise
-	$(PYTHON) -m dipsel.checks.layout --gds build/gds --reports build/reports --release
+	$(PYTHON) -m dipsel.checks.layout --gds build/gds --out build/reports --release
 	signoff run signoff/dipsel.toml --release
 	signoff run signoff/kitref.toml --release
 

@@ -228,3 +228,98 @@ rows and settled the ct.4 conflict at the rails.
        min_pulse_width groups, because pgen_1 stands on the pulse bench, so the bench runs
        both sides at every slew of the table. The phase search goes below the CLK ramp, so
        0.7 times the value cuts the pulse at the slow slews too
+
+Probes of the layout checks
+===========================
+
+The relaxed deck, the contact check and the frame test were run on layouts the project did not
+draw and on planted faults. Each row is one case that got past them. Every case is kept as an
+input in tests/cases/ with its expected result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 35 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - major
+     - A GDS holding the named cell and a second top cell whose li1 shapes are 0.10 um apart
+       passed both checks.
+     - One GDS reader for both checks and the LEF writer requires exactly one top cell, named
+       as the cell, and names the top cells it found.
+     - tests/test_foreign_layouts.py with layout_second_top, layout_one_top_cell and
+       layout_li1_in_cell
+   * - L2
+     - major
+     - The same li1 drawn in a parent cell that places the named cell passed.
+     - The same rule as L1, since the parent is then the only top cell.
+     - tests/test_foreign_layouts.py with layout_parent_cell
+   * - L3
+     - minor
+     - The relaxed deck gave 0 markers on a named cell with no shapes.
+     - The relaxed check refuses a cell without diff, poly or li1, which every cell of the
+       library draws.
+     - tests/test_foreign_layouts.py with layout_empty_cell and layout_no_diff, and the
+       missing-layer tests of tests/test_relaxed.py
+   * - L4
+     - major
+     - For a poly contact near p diffusion the contact check cleared only licon.14, so it
+       reported room for a second cut that the relaxed deck marks under licon.9+psd.5a.
+     - The contact check takes every spacing and enclosure rule on its cuts from the rule
+       table, as the deck does, licon.9 inside npc included.
+     - test_poly_contact_beside_diffusion_of_each_type and
+       test_the_relaxed_deck_passes_the_second_cut_the_check_proposes in
+       tests/test_contacts.py, with contacts_pdiff_near_pad and contacts_ndiff_near_pad
+   * - L5
+     - major
+     - On the kit's tapvpwrvgnd_1 the deck read tap licons as poly contacts and gave licon.8,
+       licon.8a and licon.9 markers, while the contact check refused the cell.
+     - The deck derives poly licons without tap licons, and both checks refuse tap and via
+       with one message from the rule table's list of layers it has no rules for.
+     - tests/test_foreign_layouts.py with layout_kit_tap, layout_tap_licon and
+       layout_field_licon, which also run the generated deck alone
+   * - L6
+     - major
+     - A single cut whose overlap could not hold even one cut at the relaxed rules was filed
+       as an exception. A 5 nm shift of one poly gate in plat_1 was filed this way.
+     - A cut that is not legal where it is drawn is a miss.
+     - test_licon_inside_licon_11_of_a_gate_is_a_miss, test_poly_contact_without_npc_is_a_miss
+       and test_cut_shifted_in_a_drawn_cell_is_a_miss (contacts_gate_shift)
+   * - L7
+     - major
+     - A 0.6 by 1.0 um diffusion with one licon under a 0.35 by 0.25 um li1 pad was an
+       exception, although two licons fit once the li1 is extended.
+     - Both layers of a single-cut overlap grow up to the relaxed spacing to other nets and
+       layers and the cell outline, and a diffusion that forms a device grows only along its
+       channel. Each exception names what blocks the second cut. The generator adds the second
+       cut wherever the check finds room, so plat_1 and pgen_1 were redrawn without a width
+       change.
+     - test_small_pad_on_a_large_diffusion_is_a_miss, the fenced pad, device-width and
+       free-end tests of tests/test_contacts.py, and ``make check`` at 0 contact misses
+   * - L8
+     - major
+     - A 0.05 um cut in the n-well of a built GDS passed pytest and signoff.
+     - The frame test also reads every built cell's GDS (wells, implants, areaid, li1 and met1
+       rails) and both LEF copies' rails against the kit's edges.
+     - test_built_frame_matches_kit and test_planted_frame_case in tests/test_frame.py, with
+       frame_nwell_cut, frame_met1_rail_short and frame_hvtp_edge
+   * - L9
+     - minor
+     - The layout command wrote its marker list to build/reports/relaxed.txt whatever GDS it
+       checked.
+     - ``--out`` names the folder for the deck and both reports. It defaults to build/reports
+       only for build/gds and is required for any other folder.
+     - test_another_gds_folder_needs_out and
+       test_library_gds_folder_writes_deck_and_reports_to_build_reports in
+       tests/test_layout_gate.py
+   * - L10
+     - minor
+     - The deck's licon.11 is a separation check, which KLayout does not run between shapes
+       that overlap, so a diffusion licon on a gate gave no marker. It was listed in
+       signoff/pending.
+     - Every spacing between two layers also marks their overlap.
+     - test_diffusion_licon_beside_and_on_a_gate in tests/test_relaxed.py

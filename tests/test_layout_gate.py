@@ -8,6 +8,7 @@ from dipsel.checks.layout import GateError, Row, judge, read_rows
 from dipsel.tech import limits, rules
 from dipsel.tech.limits import LayoutLimitsError, limit
 from dipsel.tech.rules import RuleTableError
+from tests.layout_cases import read_case, write_case
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -132,13 +133,14 @@ def test_rule_table_reads_its_margin_from_the_limits(monkeypatch):
 
 
 def test_gate_fails_on_missing_limits(tmp_path, capsys):
-    status = layout.main(["--gds", str(tmp_path), "--limits", str(tmp_path / "none.toml")])
+    status = layout.main(["--gds", str(tmp_path), "--out", str(tmp_path / "out"),
+                          "--limits", str(tmp_path / "none.toml")])
     assert status == 1
     assert "none.toml do not exist" in capsys.readouterr().err
 
 
 def test_gate_fails_on_a_missing_layout(tmp_path, capsys):
-    status = layout.main(["--gds", str(tmp_path), "--reports", str(tmp_path / "reports")])
+    status = layout.main(["--gds", str(tmp_path), "--out", str(tmp_path / "out")])
     assert status == 1
     assert "there is no layout" in capsys.readouterr().err
 
@@ -146,6 +148,30 @@ def test_gate_fails_on_a_missing_layout(tmp_path, capsys):
 def test_gate_fails_on_a_garbled_pending_list(tmp_path, capsys):
     pending = tmp_path / "pending"
     shutil.copy(CASES / "pending_layout_no_count.txt", pending)
-    status = layout.main(["--gds", str(tmp_path), "--pending", str(pending)])
+    status = layout.main(["--gds", str(tmp_path), "--out", str(tmp_path / "out"), "--pending", str(pending)])
     assert status == 1
     assert "must read" in capsys.readouterr().err
+
+
+# OUTPUT FOLDER
+def test_another_gds_folder_needs_out(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+
+    assert layout.main(["--gds", "elsewhere"]) == 1
+
+    assert "give --out DIR for --gds elsewhere" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_library_gds_folder_writes_deck_and_reports_to_build_reports(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "build" / "gds").mkdir(parents=True)
+    case = read_case("layout_one_top_cell.toml")
+    write_case(case, tmp_path / "build" / "gds")
+
+    status = layout.main([case["top"], "--pending", str(ROOT / "signoff" / "pending")])
+
+    assert status == 0, capsys.readouterr()
+    assert sorted(path.name for path in (tmp_path / "build").iterdir()) == ["gds", "reports"]
+    assert sorted(path.name for path in (tmp_path / "build" / "reports").iterdir()) == [
+        "contacts.md", "relaxed.drc", "relaxed.txt"]

@@ -9,6 +9,7 @@ from dipsel.layout import frame
 from dipsel.tech import LAYERS
 from dipsel.tech.layers import pdk_path
 from dipsel.views.lef import LefError, lef_text, main
+from tests.layout_cases import write_case
 
 KIT_CELLS = [
     ("sky130_fd_sc_hd__inv_1", {"A": "INPUT", "Y": "OUTPUT"}),
@@ -97,8 +98,10 @@ def kit():
 # AGAINST THE KIT LEF
 
 @pytest.mark.parametrize("cell_name, directions", KIT_CELLS)
-def test_kit_cell_matches_kit_lef(kit, cell_name, directions):
-    gds, kit_text = kit
+def test_kit_cell_matches_kit_lef(kit, tmp_path, cell_name, directions):
+    kit_text = kit[1]
+    # the writer takes a file whose one top cell is the cell, so the cell is copied out of the kit library
+    gds = write_case({"top": cell_name, "kit_cell": cell_name}, tmp_path)
     ours = parse_macro(lef_text(gds, cell_name, directions), cell_name)
     theirs = parse_macro(kit_text, cell_name)
 

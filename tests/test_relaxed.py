@@ -6,6 +6,10 @@ from dipsel.checks.relaxed import RelaxedCheckError, deck_text, read_report
 from dipsel.tech import LAYERS
 from dipsel.tech.rules import RULES
 
+# Every cell of the library draws diff, poly and li1, so cells that probe other layers carry them well away.
+DEVICE_LAYERS = [("diff.drawing", (5.0, 0, 5.5, 0.5)), ("poly.drawing", (7.0, 0, 7.5, 0.5)),
+                 ("li1.drawing", (9.0, 0, 9.5, 0.5))]
+
 
 def write_cell(folder, shapes, name="probe"):
     layout = db.Layout()
@@ -22,7 +26,7 @@ def write_cell(folder, shapes, name="probe"):
 def markers(tmp_path, shapes):
     deck = tmp_path / "relaxed.drc"
     deck.write_text(deck_text())
-    return relaxed.check(write_cell(tmp_path, shapes), "probe", deck, tmp_path)
+    return relaxed.check(write_cell(tmp_path, shapes + DEVICE_LAYERS), "probe", deck, tmp_path)
 
 
 def rules_of(found):
@@ -64,14 +68,9 @@ def test_poly_over_licon_on_one_pair_of_sides(tmp_path, reach, caught):
     assert ("licon.8a" in rules_of(markers(tmp_path, shapes))) is caught
 
 
-OVERLAP_MISS = pytest.mark.xfail(strict=True, reason=(
-    "the deck's licon.11 is a separation check, which KLayout does not run between shapes that overlap, so a "
-    "diffusion licon on the gate gives no marker; the generator checks the overlap itself"))
-
-
 @pytest.mark.parametrize("left, caught", [
     (0.07, False), (0.075, True),
-    pytest.param(0.2, True, marks=OVERLAP_MISS), pytest.param(0.29, True, marks=OVERLAP_MISS),
+    (0.2, True), (0.29, True),
 ])
 def test_diffusion_licon_beside_and_on_a_gate(tmp_path, left, caught):
     # the gate runs from 0.3 to 0.45 um, so a licon from left to left + 0.17 um keeps 0.13 - left to it
@@ -97,10 +96,38 @@ def test_clean_mcon_passes(tmp_path):
 
 
 def test_missing_gds_fails(tmp_path):
-    with pytest.raises(RelaxedCheckError, match="no readable report|failed"):
+    with pytest.raises(RelaxedCheckError, match="does not exist"):
         deck = tmp_path / "relaxed.drc"
         deck.write_text(deck_text())
         relaxed.check(tmp_path / "absent.gds", "probe", deck, tmp_path)
+
+
+def test_garbled_gds_fails(tmp_path):
+    path = tmp_path / "probe.gds"
+    path.write_bytes(b"\x00\x06\x00\x02garbled stream")
+    with pytest.raises(RelaxedCheckError, match="cannot be read"):
+        relaxed.check(path, "probe", tmp_path / "relaxed.drc", tmp_path)
+
+
+def test_gds_without_the_cell_fails(tmp_path):
+    path = write_cell(tmp_path, DEVICE_LAYERS, name="other")
+    with pytest.raises(RelaxedCheckError, match="has no cell probe"):
+        relaxed.check(path, "probe", tmp_path / "relaxed.drc", tmp_path)
+
+
+# LAYERS OF THE CELL
+@pytest.mark.parametrize("missing", ["diff.drawing", "poly.drawing", "li1.drawing"])
+def test_cell_without_one_device_layer_fails(tmp_path, missing):
+    shapes = [(layer, box) for layer, box in DEVICE_LAYERS if layer != missing]
+    with pytest.raises(RelaxedCheckError, match="has no shapes on %s, which" % missing):
+        relaxed.check(write_cell(tmp_path, shapes), "probe", tmp_path / "relaxed.drc", tmp_path)
+
+
+@pytest.mark.parametrize("layer, words", [("tap.drawing", "tap contacts"), ("via.drawing", "met1 to met2 vias")])
+def test_contacts_without_relaxed_rules_fail(tmp_path, layer, words):
+    path = write_cell(tmp_path, DEVICE_LAYERS + [(layer, (2.0, 0, 2.5, 0.5))])
+    with pytest.raises(RelaxedCheckError, match="draws %s .*, for which the rule table has no relaxed values" % words):
+        relaxed.check(path, "probe", tmp_path / "relaxed.drc", tmp_path)
 
 
 def test_garbled_report_fails(tmp_path):
@@ -128,4 +155,37 @@ def test_missing_klayout_fails(tmp_path, monkeypatch):
     deck = tmp_path / "relaxed.drc"
     deck.write_text(deck_text())
     with pytest.raises(RelaxedCheckError, match="not on PATH"):
-        relaxed.check(write_cell(tmp_path, [("li1.drawing", (0, 0, 1, 1))]), "probe", deck, tmp_path)
+        relaxed.check(write_cell(tmp_path, DEVICE_LAYERS), "probe", deck, tmp_path)
+
+
+# OUTPUT FILES
+@pytest.mark.parametrize("options, missing", [([], "--deck and --markers"), (["--deck", "deck.drc"], "--markers")])
+def test_another_gds_folder_needs_its_own_outputs(tmp_path, monkeypatch, capsys, options, missing):
+    monkeypatch.chdir(tmp_path)
+    write_cell(tmp_path, DEVICE_LAYERS)
+
+    assert relaxed.main(["probe", "--gds", str(tmp_path)] + options) == 1
+
+    assert "give %s for --gds" % missing in capsys.readouterr().err
+    assert not (tmp_path / "build").exists() and not (tmp_path / "deck.drc").exists()
+
+
+def test_outputs_go_where_they_are_named(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_cell(tmp_path, DEVICE_LAYERS)
+
+    assert relaxed.main(["probe", "--gds", ".", "--deck", "out/deck.drc", "--markers", "out/markers.txt"]) == 0
+
+    assert sorted(path.name for path in (tmp_path / "out").iterdir()) == ["deck.drc", "markers.txt"]
+    assert not (tmp_path / "build").exists()
+
+
+def test_library_gds_folder_writes_to_build_reports(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "build" / "gds").mkdir(parents=True)
+    write_cell(tmp_path / "build" / "gds", DEVICE_LAYERS)
+
+    assert relaxed.main(["probe"]) == 0
+
+    assert sorted(path.name for path in (tmp_path / "build").iterdir()) == ["gds", "reports"]
+    assert sorted(path.name for path in (tmp_path / "build" / "reports").iterdir()) == ["relaxed.drc", "relaxed.txt"]

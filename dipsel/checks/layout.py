@@ -87,17 +87,17 @@ def judge(counts, limits, rows, release=False):
 
 
 # CHECKS
-def measure(cells, gds, reports):
+def measure(cells, gds, out):
     """Counts per (cell, rule), with every relaxed rule of the table and the contact misses of each cell."""
-    reports = Path(reports)
-    found = relaxed.run(gds, cells, reports.parent / "relaxed.drc")
-    relaxed.write_markers(reports / "relaxed.txt", found)
+    out = Path(out)
+    found = relaxed.run(gds, cells, out / "relaxed.drc")
+    relaxed.write_markers(out / "relaxed.txt", found)
     counts = {(cell, rule): 0 for cell in cells for rule in relaxed.RULES}
     for cell, rule, x, y in found:
         counts[(cell, rule)] += 1
 
     misses, exceptions = contacts.check(gds, cells)
-    contacts.write_report(reports / "contacts.md", gds, cells, misses, exceptions)
+    contacts.write_report(out / "contacts.md", gds, cells, misses, exceptions)
     for cell in cells:
         counts[(cell, CONTACTS)] = sum(1 for miss in misses if miss.cell == cell)
     return counts
@@ -119,20 +119,27 @@ def figures(cells, counts):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dipsel.checks.layout")
     parser.add_argument("cells", nargs="*", help="cells to check (default: every placement)")
-    parser.add_argument("--gds", default="build/gds")
-    parser.add_argument("--reports", default="build/reports")
+    parser.add_argument("--gds", default=str(relaxed.LIBRARY_GDS))
+    parser.add_argument("--out", help="folder for the deck, relaxed.txt and contacts.md "
+                                      "(default with the default --gds: build/reports)")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--limits", default=str(LAYOUT_LIMITS))
     parser.add_argument("--release", action="store_true", help="refuse every listed layout miss")
     args = parser.parse_args(argv)
     cells = args.cells or sorted(PLACEMENTS)
+    out = args.out or relaxed.default_out(args.gds)
+    if out is None:
+        print("layout gate: give --out DIR for --gds %s, because only %s writes to %s by default"
+              % (args.gds, relaxed.LIBRARY_GDS, relaxed.LIBRARY_OUT), file=sys.stderr)
+        return 1
+
     try:
         limits = {"relaxed": limit("relaxed", "max_markers", args.limits),
                   "contacts": limit("contacts", "max_misses", args.limits)}
         rows = read_rows(args.pending)
         if args.cells:
             rows = {key: row for key, row in rows.items() if key[0] in cells}
-        counts = measure(cells, args.gds, args.reports)
+        counts = measure(cells, args.gds, out)
     except (GateError, LayoutLimitsError, relaxed.RelaxedCheckError, contacts.ContactCheckError) as error:
         print("layout gate: %s" % error, file=sys.stderr)
         return 1

@@ -5,21 +5,28 @@ import tempfile
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+import klayout.db as db
+
 from dipsel.tech import LAYERS
-from dipsel.tech.rules import RULES
+from dipsel.tech.gds import read_cell
+from dipsel.tech.rules import RULES, UNRULED
 
 DRAWN = {
-    "poly": "poly.drawing", "diff": "diff.drawing", "licon1": "licon1.drawing", "li1": "li1.drawing",
-    "mcon": "mcon.drawing", "met1": "met1.drawing", "npc": "npc.drawing", "nsdm": "nsdm.drawing",
-    "psdm": "psdm.drawing", "nwell": "nwell.drawing",
+    "poly": "poly.drawing", "diff": "diff.drawing", "tap": "tap.drawing", "licon1": "licon1.drawing",
+    "li1": "li1.drawing", "mcon": "mcon.drawing", "met1": "met1.drawing", "npc": "npc.drawing",
+    "nsdm": "nsdm.drawing", "psdm": "psdm.drawing", "nwell": "nwell.drawing",
 }
 DERIVED = {
     "gate": "poly & diff",
     "pdiff": "diff & psdm",
     "ndiff": "diff & nsdm",
     "dlicon": "licon1 & diff",
-    "plicon": "licon1 - diff",
+    "plicon": "licon1 - diff - tap",
 }
+DEVICE_LAYERS = ("diff.drawing", "poly.drawing", "li1.drawing")     # every cell of the library draws all three
+
+LIBRARY_GDS = Path("build/gds")
+LIBRARY_OUT = Path("build/reports")
 
 
 class RelaxedCheckError(RuntimeError):
@@ -46,7 +53,9 @@ def statement(rule):
         if name == "poly.4":
             # field poly against source and drain only, so that end caps meeting their own gate are not counted
             first, second = "(poly - diff)", "(diff - poly)"
-        return ["%s.separation(%s, %.3f.um, %s).output(%s)" % (first, second, value, metric, label)]
+        # a separation check never sees shapes that overlap, which are closer than any spacing
+        return ["%s.separation(%s, %.3f.um, %s).output(%s)" % (first, second, value, metric, label),
+                "(%s & %s).output(%s)" % (first, second, label)]
 
     if check == "extension":
         # gates are vertical in every placement, so diffusion extends in x and poly in y
@@ -137,7 +146,30 @@ def read_report(path):
     return markers
 
 
+def drawn(layout, cell, name):
+    index = layout.find_layer(*LAYERS[name])
+    return index is not None and not db.Region(cell.begin_shapes_rec(index)).is_empty()
+
+
+def read_layout(path, name):
+    """Refuse a file that the deck would not check whole, before KLayout is started."""
+    layout, cell = read_cell(path, name, RelaxedCheckError)
+    for layer, what in UNRULED.items():
+        if drawn(layout, cell, layer):
+            raise RelaxedCheckError("%s draws %s, for which the rule table has no relaxed values" % (name, what))
+    missing = [layer for layer in DEVICE_LAYERS if not drawn(layout, cell, layer)]
+    if missing:
+        raise RelaxedCheckError("%s in %s has no shapes on %s, which every cell of the library draws"
+                                % (name, path, ", ".join(missing)))
+
+
+def default_out(gds):
+    """build/reports for the library's own build/gds, and None for any other folder, which must name its own."""
+    return LIBRARY_OUT if Path(gds).resolve() == LIBRARY_GDS.resolve() else None
+
+
 def check(gds, cell, deck, folder, timeout=600):
+    read_layout(gds, cell)
     report = Path(folder) / ("%s.lyrdb" % cell)
     command = ["klayout", "-b", "-r", str(deck), "-rd", "input=%s" % gds, "-rd", "top_cell=%s" % cell,
                "-rd", "report=%s" % report]
@@ -176,10 +208,21 @@ def write_markers(path, found):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dipsel.checks.relaxed")
     parser.add_argument("cells", nargs="+")
-    parser.add_argument("--gds", default="build/gds")
-    parser.add_argument("--deck", default="build/relaxed.drc")
-    parser.add_argument("--markers", default="build/reports/relaxed.txt")
+    parser.add_argument("--gds", default=str(LIBRARY_GDS))
+    parser.add_argument("--deck", help="deck to write (default with the default --gds: build/reports/relaxed.drc)")
+    parser.add_argument("--markers", help="marker list (default with the default --gds: build/reports/relaxed.txt)")
     args = parser.parse_args(argv)
+
+    out = default_out(args.gds)
+    if out is not None:
+        args.deck = args.deck or str(out / "relaxed.drc")
+        args.markers = args.markers or str(out / "relaxed.txt")
+    missing = [option for option, value in (("--deck", args.deck), ("--markers", args.markers)) if not value]
+    if missing:
+        print("relaxed: give %s for --gds %s, because only %s writes to %s by default"
+              % (" and ".join(missing), args.gds, LIBRARY_GDS, LIBRARY_OUT), file=sys.stderr)
+        return 1
+
     try:
         found = run(args.gds, args.cells, args.deck)
     except RelaxedCheckError as error:

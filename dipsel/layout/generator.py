@@ -5,8 +5,10 @@ from dataclasses import dataclass
 import gdsfactory as gf
 import klayout.db as db
 
+from dipsel.checks import contacts
 from dipsel.layout import frame
 from dipsel.tech import LAYERS
+from dipsel.tech.limits import LayoutLimitsError, limit
 from dipsel.tech.rules import WIDTHS, relaxed
 
 GRID = 0.005
@@ -14,6 +16,7 @@ DBU = 0.001
 RAILS = {"p": "VPWR", "n": "VGND"}
 SPACING = {"poly": "poly.2", "li1": "li.3", "met1": "m1.2"}
 ROUNDS = 400                          # compaction passes before a placement is refused
+SPREAD = 1.0                          # um between the new shapes of second cuts added in one pass
 
 
 class PlacementError(ValueError):
@@ -679,6 +682,90 @@ def shrink(placement, cell):
     return cell
 
 
+# SECOND CUTS
+class Sketch:
+    """A KLayout cell that frame.draw draws into as it does into a component."""
+
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
+
+    def add_polygon(self, points, layer):
+        polygon = db.DPolygon([db.DPoint(x, y) for x, y in points])
+        self.cell.shapes(self.layout.layer(*layer)).insert(polygon)
+
+    def add_label(self, text, position, layer):
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.DText(text, db.DTrans(*position)))
+
+
+def sketch(cell):
+    """The cell as the contact check reads it, frame included, without writing a GDS."""
+    layout = db.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell(cell.placement.name)
+    frame.draw(Sketch(layout, top), cell.sites)
+    for layer, shapes in cell.shapes.items():
+        index = layout.layer(*LAYERS[layer if "." in layer else layer + ".drawing"])
+        for net, box in shapes:
+            top.shapes(index).insert(box)
+    return contacts.Layout(layout, top)
+
+
+def second_cut(cell, finding):
+    """Replace a single cut by the two that the contact check found room for, with their layer boxes."""
+    layer = finding.room[0][0]
+    drawn = db.Box(*(round(value / DBU) for value in finding.cut))
+    nets = [net for net, box in cell.shapes[layer] if box.overlaps(drawn)]
+    if len(nets) != 1:
+        raise PlacementError("%s: the cut at %s is not one shape" % (cell.placement.name, finding.cut))
+    cell.shapes[layer] = [(net, box) for net, box in cell.shapes[layer] if not box.overlaps(drawn)]
+    if layer == "mcon":
+        cell.mcon_points = [(net, x, y) for net, x, y in cell.mcon_points
+                            if not drawn.contains(db.Point(round(x / DBU), round(y / DBU)))]
+    for name, x0, y0, x1, y1 in finding.room:
+        cell.add(name, None if name == "diff" else nets[0], x0, y0, x1, y1)
+        if name == "mcon":
+            cell.mcon_points.append((nets[0], round((x0 + x1) / 2, 3), round((y0 + y1) / 2, 3)))
+
+
+def add_cuts(cell):
+    """Give every single cut a second one wherever the contact check finds room for it.
+
+    Each pass takes the sites whose new shapes lie well apart, and a site whose shapes give a relaxed
+    marker in the generator's own check is left to the contact check as a miss.
+    """
+    try:
+        least = limit("contacts", "least_cuts")
+    except LayoutLimitsError as error:
+        raise PlacementError(str(error)) from None
+    refused = set()
+    for _ in range(ROUNDS):
+        found = [item for item in contacts.findings(sketch(cell), explain=False)
+                 if item.held < least and item.grown >= least and item.room and item.cut not in refused]
+        if not found:
+            return cell
+        taken = db.Region()
+        chosen = []
+        for item in found:
+            reach = db.Region()
+            for name, x0, y0, x1, y1 in item.room:
+                reach.insert(db.Box(round(x0 / DBU), round(y0 / DBU), round(x1 / DBU), round(y1 / DBU)))
+            reach = reach.sized(round(SPREAD / DBU))
+            if (reach & taken).is_empty():
+                chosen.append(item)
+                taken += reach
+        for group in ([chosen] + [[item] for item in chosen] if len(chosen) > 1 else [chosen]):
+            shapes = {layer: list(entries) for layer, entries in cell.shapes.items()}
+            points = list(cell.mcon_points)
+            for item in group:
+                second_cut(cell, item)
+            if not cell.markers():
+                break
+            cell.shapes, cell.mcon_points = shapes, points
+            if len(group) == 1:
+                refused.add(group[0].cut)
+    raise PlacementError("%s: second cuts still found after %d passes" % (cell.placement.name, ROUNDS))
+
+
 # GDS
 def frame_rails(cell, layer):
     half = frame.LI_RAIL_HALF if layer == "li1" else frame.RAIL_HALF
@@ -690,7 +777,7 @@ def frame_rails(cell, layer):
 
 
 def component(placement):
-    cell = compact(placement)
+    cell = add_cuts(compact(placement))
     result = gf.Component(name=placement.name)
     frame.draw(result, cell.sites)
     for layer, shapes in cell.shapes.items():

@@ -3,10 +3,12 @@ from pathlib import Path
 import klayout.db as db
 
 GDS_HEADER = b"\x00\x06\x00\x02"
+NAMED_TOPS = 8                    # top cells named in a message, the rest only counted
 
 
 def read_cell(path, name, error=RuntimeError):
-    """Layout and cell of one GDS, failing loudly with `error` on a missing, garbled or short file."""
+    """Layout and cell of one GDS, failing loudly with `error` on a missing, garbled or short file and on a
+    file whose top cells are not exactly the named cell."""
     path = Path(path)
     if not path.is_file():
         raise error("GDS file %s does not exist" % path)
@@ -23,4 +25,15 @@ def read_cell(path, name, error=RuntimeError):
     cell = layout.cell(name)
     if cell is None:
         raise error("GDS file %s has no cell %s" % (path, name))
+
+    # Shapes in a second top cell or in a parent of the cell would escape every check that reads the cell, so
+    # the file must hold the cell alone at the top.
+    tops = sorted(top.name for top in layout.top_cells())
+    if tops != [name]:
+        found = "top cell is" if len(tops) == 1 else "%d top cells are" % len(tops)
+        listed = ", ".join(tops[:NAMED_TOPS])
+        if len(tops) > NAMED_TOPS:
+            listed += " and %d more" % (len(tops) - NAMED_TOPS)
+        raise error("GDS file %s must hold exactly one top cell, named %s, but its %s %s"
+                    % (path, name, found, listed))
     return layout, cell

@@ -6,6 +6,10 @@ from dipsel.tech.limits import LayoutLimitsError, limit
 
 TABLE = Path(__file__).with_name("rules.toml")
 
+# Contacts on these layers have no relaxed rules in the table yet, so a cell that draws them stops every check
+# that reads the table instead of passing with those connections uncounted.
+UNRULED = {"tap.drawing": "tap contacts (licon.7)", "via.drawing": "met1 to met2 vias (via.*, m2.*)"}
+
 
 class RuleTableError(RuntimeError):
     pass
