@@ -18,14 +18,14 @@ module dipsel__pgen_1 (PULSE, CLK
 
     // The width is CLK delayed by cell_fall less cell_rise, and the specify delays place both edges.
     wire clock_delayed;
-    assign #(0.8178) clock_delayed = CLK;
+    assign #(0.8290) clock_delayed = CLK;
     wire pulse = CLK & ~clock_delayed;
     buf (PULSE, pulse);
 
     specify
-        (posedge CLK => (PULSE : CLK)) = (0.1016, 0.9194);
-        $width(posedge CLK, 0.8491);
-        $width(negedge CLK, 0.5212);
+        (posedge CLK => (PULSE : CLK)) = (0.1024, 0.9314);
+        $width(posedge CLK, 0.8585);
+        $width(negedge CLK, 0.5259);
     endspecify
 endmodule
 `endcelldefine

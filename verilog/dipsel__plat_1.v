@@ -24,11 +24,11 @@ module dipsel__plat_1 (Q, D, PULSE
     buf (Q, state);
 
     specify
-        (D => Q) = (0.1761, 0.2681);
-        (posedge PULSE => (Q +: D)) = (0.1560, 0.2132);
-        $setuphold(negedge PULSE, posedge D, 0.1201, -0.1056);
-        $setuphold(negedge PULSE, negedge D, 0.2092, -0.1994);
-        $width(posedge PULSE, 0.1554);
+        (D => Q) = (0.1784, 0.2721);
+        (posedge PULSE => (Q +: D)) = (0.1566, 0.2177);
+        $setuphold(negedge PULSE, posedge D, 0.1221, -0.1088);
+        $setuphold(negedge PULSE, negedge D, 0.2116, -0.2018);
+        $width(posedge PULSE, 0.1579);
     endspecify
 endmodule
 `endcelldefine

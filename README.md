@@ -49,18 +49,22 @@ Each cell is a short placement in dipsel/cells/: the device order in the p and n
 
 The relaxed rules are in dipsel/tech/rules.toml. Each row gives the kit rule name, the kit minimum, its source (the KLayout deck sky130A_mr.drc or Magic's tech file) and the relaxed value, which is the kit minimum plus the margin of the locked signoff/dipsel.layout.toml (10%, at least 0.010 um, rounded up to 0.005 um). tests/test_rules.py reads both kit files and fails on a row whose value differs from its source. Every diffusion strip holds as many licons as fit at relaxed spacing, so the 0.63 um p strips carry two and the 0.42 um n strips one.
 
+Once the columns are placed, the generator runs the contact check on the cell and gives each single cut a second one wherever the check finds room, with the two cuts and the grown layers that the check proposes. A proposal that gives one of the generator's own relaxed markers is dropped and left to the gate. plat_1 gained five licons (two wide n strips and three gate pads) and five mcons this way, and pgen_1 two licons on gate pads and one mcon, at no cost in width (`make views` at 2cc08d0). The added cuts raised plat_1's enable capacitance by about 4% and its delays by 1% to 2% (doc/comparison.md).
+
 The li1 rail and the met1 rail keep the kit's shapes, because the mirrored row beside them starts signal li1 0.17 um from the li1 rail. No mcon sits in the rail band, since a 0.17 um li1 rail cannot enclose one by the relaxed ct.4. VPWR and VGND reach their met1 rails through met1 tabs that hang from the rail over the supply straps, each with one mcon whose edge is 0.295 um from the rail's centre line, the relaxed ct.2 from the kit's rail mcons in the next row. Every supply strip gets a tab unless a met1 route of another net comes within m1.2 of it, and a cell with fewer than two tabs on a rail is refused. The upper met1 lane runs at 1.905 um, below the VPWR tabs. The lower lane cannot move, because its mcons land on the n straps, so VGND tabs go where no route runs along it. plat_1 has three VPWR tabs and two VGND tabs.
 
 ## Layout gate
 
 `make check` is our own gate on the geometry rules, which signoff does not judge. It runs two checks on every cell and reads its limits from signoff/dipsel.layout.toml, a locked copy like the limits file.
 
-- The relaxed deck, written by dipsel/checks/relaxed.py from the rule table into build/relaxed.drc, runs every row at its relaxed value, rails and tabs included. Each marker goes to build/reports/relaxed.txt with rule and place.
-- The contact check (dipsel/checks/contacts.py) measures, for each overlap of two connected layers that holds fewer cuts than least_cuts, how many it could hold. One that could hold more is a miss, and one that cannot is an exception listed with its reason in reports/contacts.md.
+- The relaxed deck, written by dipsel/checks/relaxed.py from the rule table into build/reports/relaxed.drc, runs every row at its relaxed value, rails and tabs included. Each marker goes to build/reports/relaxed.txt with rule and place. A spacing between two layers also marks shapes that overlap, such as a diffusion licon on a gate, which KLayout's separation check does not see.
+- The contact check (dipsel/checks/contacts.py) takes each overlap of two connected layers that holds fewer cuts than least_cuts. It first asks whether the drawn cut is legal, and a cut that breaks a relaxed rule where it stands is a miss. It then lets both layers grow around the cut, up to the relaxed spacing to shapes of other nets on the same layer, to the other layers that the table's rules name (poly.4, licon.14, difftap.9 and the implant and well enclosures) and to the cell outline less half the layer's spacing. A diffusion that forms a device grows only along its channel, because its width across is the device's. A second cut must keep every relaxed spacing of its own kind (licon.2, licon.4, licon.11, licon.14, licon.9+psd.5a, ct.2), licon.9 inside npc, and ct.2 to the kit's rail mcons of the rows above and below. Where one then fits, the overlap is a miss. Where none fits, it is an exception in reports/contacts.md, which names what blocks the second cut: the device width, or the layer, net and place of each blocking shape.
+
+Both checks read the GDS through one reader, which refuses a file whose only top cell is not the named cell, because shapes in a second top cell or in a parent would be checked by neither. Both refuse a cell that draws tap or via, for which the rule table has no relaxed values yet, and the relaxed check refuses a cell without diff, poly or li1. The gate writes its deck and reports into build/reports when it checks build/gds, and into the folder given by `--out` for any other GDS folder, which it refuses without one.
 
 The gate prints relaxed_markers and contact_misses for each cell and the count of every rule with markers. A miss that cannot be fixed yet is listed in signoff/pending as `dipsel-own:layout:CELL/RULE = COUNT` and its reason, with RULE a rule of the table or `contacts`. The gate fails when the unlisted counts of a check, summed over every cell, pass its limit (max_markers or max_misses, both 0), on a count that differs from its row and on a row under which nothing fails. `make test` runs it before `signoff run`, and `make release` runs it with `--release`, which refuses every dipsel-own:layout row, before `signoff run --release`. No such row is listed now.
 
-Planted faults are patches in tests/faults/. lost_contact drops one licon of a p source strip and tight_spacing lets li1 gaps close to 0.18 um. Both are [[fault]] entries in signoff/dipsel.toml whose command is the layout gate on signoff's patched copy, and each must print its figure there (`dipsel__plat_1 contact_misses 1`, `dipsel__plat_1 li.3 7`). tests/test_fault_copies.py applies each to a copy and shows that the kit's LVS match and DRC still pass with it.
+Planted faults are patches in tests/faults/. lost_contact drops one licon of a p source strip after the generator has drawn every cut and tight_spacing lets li1 gaps close to 0.18 um. Both are [[fault]] entries in signoff/dipsel.toml whose command is the layout gate on signoff's patched copy, and each must print its figure there (`dipsel__plat_1 contact_misses 1`, `dipsel__plat_1 li.3 7`). tests/test_fault_copies.py applies each to a copy and shows that the kit's LVS match and DRC still pass with it.
 
 Layer numbers are read at import from the kit's KLayout layer properties (libs.tech/klayout/tech/sky130A.lyp). The cell frame (wells, implants, rails, areaid) is stated once in dipsel/layout/frame.py, and tests/test_frame.py compares its edges with the kit's tapvpwrvgnd_1 and dfxtp_1.
 
@@ -88,7 +92,7 @@ A pulsed latch is written as a latch. Its latch group has data_in D and enable P
 
 `make` at a2c522b ran the nine sessions (plat_1, dlxtp_1 and dfxtp_1 at three corners) in 315 s on this 8-core machine, 28 core-minutes in all. A session took 120 to 143 s for plat_1, 146 to 184 s for dlxtp_1 and 228 to 314 s for dfxtp_1, with 175 to 202 transients each, the slow corner the longest.
 
-The same characteriser runs on sky130_fd_sc_hd__dlxtp_1 and dfxtp_1, from netlists that `signoff extract signoff/kitref.toml` writes from the kit's layout, into lib/kitref__CORNER.lib. `signoff run signoff/kitref.toml` holds those tables to the kit's own with its reference check, whose bound for extracted netlists is a median error of 10%. This is the independent check of the characteriser. It passes at tt with a median of 6.5%. At ss and ff the medians are 11.1% and 19.7%, with our tables faster than the kit's at ss and slower at ff, and signoff's own re-simulation of the kit's ss and ff tables on the same netlists shows the same bias, so those two corners carry no lib in signoff/kitref.toml and stand in signoff/pending with their figures. tests/test_second_simulation.py compares energy, leakage, pin capacitance, setup and hold of plat_1 with decks of its own, more tightly than signoff's re-simulation does. doc/comparison.md, written by dipsel/views/comparison.py, sets plat_1 beside dlxtp_1 at each corner. At tt (`make` at a2c522b) plat_1 is 1.25 times the area of dlxtp_1, its PULSE to Q delay is 0.71 times the GATE to Q delay of dlxtp_1 at 10 ps and 2.5 fF, its setup is 1.05 times, its enable pin has 2.16 times the capacitance and a write takes 0.71 times the energy. Its hold of -106 ps against -25 ps means that D may change up to 106 ps before the trailing edge of PULSE and still be held.
+The same characteriser runs on sky130_fd_sc_hd__dlxtp_1 and dfxtp_1, from netlists that `signoff extract signoff/kitref.toml` writes from the kit's layout, into lib/kitref__CORNER.lib. `signoff run signoff/kitref.toml` holds those tables to the kit's own with its reference check, whose bound for extracted netlists is a median error of 10%. This is the independent check of the characteriser. It passes at tt with a median of 6.5%. At ss and ff the medians are 11.1% and 19.7%, with our tables faster than the kit's at ss and slower at ff, and signoff's own re-simulation of the kit's ss and ff tables on the same netlists shows the same bias, so those two corners carry no lib in signoff/kitref.toml and stand in signoff/pending with their figures. tests/test_second_simulation.py compares energy, leakage, pin capacitance, setup and hold of plat_1 with decks of its own, more tightly than signoff's re-simulation does. doc/comparison.md, written by dipsel/views/comparison.py, sets plat_1 beside dlxtp_1 at each corner. At tt (`make` at 2cc08d0) plat_1 is 1.25 times the area of dlxtp_1, its PULSE to Q delay is 0.72 times the GATE to Q delay of dlxtp_1 at 10 ps and 2.5 fF, its setup is 1.06 times, its enable pin has 2.24 times the capacitance and a write takes 0.73 times the energy. Its hold of -109 ps against -25 ps means that D may change up to 109 ps before the trailing edge of PULSE and still be held.
 
 ## Pulse generator
 
@@ -98,7 +102,7 @@ pgen_1 is rated for four PULSE pins of the pulsed latch and 10 fF of wire. Until
 
 - At ss the pulse must be at least 1.5 times the slower write pulse of plat_1 and of a DICE latch. tests/cases/write_pulse_ss.sp drives both with straight ramps of pgen_1's edges at ss (432 ps rising, 192 ps falling) and finds the shortest pulse that writes both values: 400 ps for the extracted plat_1 and 380 ps for a schematic DICE latch of the dplat_1 plan with 0.42 um devices, in 10 ps steps. The pulse must therefore be 600 ps or more at ss.
 - The pulse must peak at 0.9 VPWR at every corner, also into its max_capacitance of 30 fF. This binds at ff, where the chain is fastest against the output edge, and it asks for about 0.39 ns at ff.
-- The tt pulse should be short, because the hold of every pulsed latch from CLK is about the pulse width. It is 0.71 ns, far over the 0.25 ns that the comparison aims at, because a drive-1 pulse into this load needs its width to reach 0.9 VPWR. In the sizing runs below, a 0.32 ns pulse at tt peaked at 0.85 VPWR.
+- The tt pulse should be short, because the hold of every pulsed latch from CLK is about the pulse width. It is 0.72 ns, far over the 0.25 ns that the comparison aims at, because a drive-1 pulse into this load needs its width to reach 0.9 VPWR. In the sizing runs below, a 0.32 ns pulse at tt peaked at 0.85 VPWR.
 
 The chain has one long-channel stage. Sizing runs on schematics and on extracted candidate layouts, with scripts outside the repository, chose its length. Two stages of L = 0.8 um gave 0.80 ns at tt. One stage of L = 1.2 um gave 0.35 ns at ff, peaking at 0.94 VPWR into the rated load, and one of 1.25 um peaked at 0.895 VPWR into 30 fF at ff. L = 1.3 um keeps 0.91 VPWR into 30 fF at ff. A long stage of hvt pfet and nfet speeds up from ss to ff by a factor of 3, against 1.5 for the output edge, so the ss pulse comes out twice the 600 ps it needs.
 
@@ -113,17 +117,17 @@ PULSE has no function, because no Boolean function describes a pulse, and two ar
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| CLK to PULSE rise delay, 10 ps CLK slew, 30 fF (ps) | 318.6 | 473.3 | 266.8 |
-| Pulse width into 30 fF (ps) | 701.3 | 1189.3 | 388.0 |
-| Pulse width into the rated load (ps) | 715.1 | 1207.5 | 405.0 |
-| Pulse peak into the rated load (VPWR) | 1.005 | 1.011 | 0.975 |
-| Lowest peak over the tables (VPWR) | 0.987 | 1.002 | 0.913 |
-| Minimum CLK high phase, 10 ps CLK slew (ps) | 849.1 | 1392.5 | 549.3 |
-| Minimum CLK low phase, 10 ps CLK slew (ps) | 521.2 | 811.6 | 357.3 |
-| CLK capacitance (fF) | 3.92 | 3.87 | 3.97 |
-| Energy per clock, less the load's C V² (fJ) | 81.19 | 65.36 | 85.43 |
+| CLK to PULSE rise delay, 10 ps CLK slew, 30 fF (ps) | 319.5 | 475.0 | 267.4 |
+| Pulse width into 30 fF (ps) | 712.9 | 1208.4 | 396.0 |
+| Pulse width into the rated load (ps) | 724.0 | 1223.5 | 409.3 |
+| Pulse peak into the rated load (VPWR) | 1.005 | 1.011 | 0.972 |
+| Lowest peak over the tables (VPWR) | 0.989 | 1.003 | 0.917 |
+| Minimum CLK high phase, 10 ps CLK slew (ps) | 858.5 | 1411.2 | 558.7 |
+| Minimum CLK low phase, 10 ps CLK slew (ps) | 525.9 | 821.0 | 362.0 |
+| CLK capacitance (fF) | 3.99 | 3.94 | 4.04 |
+| Energy per clock, less the load's C V² (fJ) | 82.07 | 65.99 | 86.91 |
 
-The figures come from `make` at 8a6eff4, which ran the three pgen_1 sessions in 166 to 205 s each with 67 transients. doc/comparison.md holds them beside plat_1.
+The figures come from `make` at 2cc08d0, which ran the three pgen_1 sessions in 253 to 285 s each with 67 transients, while twelve sessions shared the eight cores. doc/comparison.md holds them beside plat_1.
 
 ### Sign-off
 
@@ -138,13 +142,13 @@ The pulse bench (dipsel/pulse/bench.py, [[bench]] pulse1) takes pgen_1 from the 
 | phase_misses | runs at each slew that disagree: the Liberty's minimum high and low phases must keep the pulse (95% of its width, 0.9 VPWR), and 0.7 times them must cut it |
 | arc_misses | cell_rise, cell_fall, rise_transition and fall_transition at 0.04 ns and 10 fF that differ from ngspice by more than 5% or 2 ps |
 
-`signoff run` in `bash .ci/run` at 93bc7d7 printed these figures, and pulse_swing, pulse_clock_phases and pulse_arcs passed at every corner.
+`signoff run signoff/dipsel.toml` on 2cc08d0, with the views that `make` wrote from it, printed these figures, and pulse_swing, pulse_clock_phases and pulse_arcs passed at every corner.
 
 | Corner | peak_fraction | width_ns | phase_misses | arc_misses |
 |---|---|---|---|---|
-| tt_025C_1v80 | 1.0054 | 0.71504 | 0 | 0 |
-| ss_100C_1v60 | 1.0115 | 1.2077 | 0 | 0 |
-| ff_n40C_1v95 | 0.97582 | 0.40499 | 0 | 0 |
+| tt_025C_1v80 | 1.0046 | 0.72396 | 0 | 0 |
+| ss_100C_1v60 | 1.0111 | 1.2236 | 0 | 0 |
+| ff_n40C_1v95 | 0.97242 | 0.40925 | 0 | 0 |
 
 pulse_margin stays pending until dplat_1 is drawn, and with it the margin figure. It is one of the bench's rows, so signoff's logic item for pgen_1, which the bench stands in for, stays pending too. tests/test_pulse_second.py runs two decks of its own on the extracted netlist at tt: the pulse width against cell_fall less cell_rise at 0.04 ns and 10 fF, and the CLK charge and the supply energy of a rising and a falling CLK edge against the Liberty at 10 ps and 30 fF, each within 5%, which catches a factor of 2, a swapped edge and the load's C V² left in.
 
