@@ -58,7 +58,7 @@ The li1 rail and the met1 rail keep the kit's shapes, because the mirrored row b
 `make check` is our own gate on the geometry rules, which signoff does not judge. It runs two checks on every cell and reads its limits from signoff/dipsel.layout.toml, a locked copy like the limits file.
 
 - The relaxed deck, written by dipsel/checks/relaxed.py from the rule table into build/reports/relaxed.drc, runs every row at its relaxed value, rails and tabs included. Each marker goes to build/reports/relaxed.txt with rule and place. A spacing between two layers also marks shapes that overlap, such as a diffusion licon on a gate, which KLayout's separation check does not see.
-- The contact check (dipsel/checks/contacts.py) takes each overlap of two connected layers that holds fewer cuts than least_cuts. It first asks whether the drawn cut is legal, and a cut that breaks a relaxed rule where it stands is a miss. It then lets both layers grow around the cut, up to the relaxed spacing to shapes of other nets on the same layer, to the other layers that the table's rules name (poly.4, licon.14, difftap.9 and the implant and well enclosures) and to the cell outline less half the layer's spacing. A diffusion that forms a device grows only along its channel, because its width across is the device's. A second cut must keep every relaxed spacing of its own kind (licon.2, licon.4, licon.11, licon.14, licon.9+psd.5a, ct.2), licon.9 inside npc, and ct.2 to the kit's rail mcons of the rows above and below. Where one then fits, the overlap is a miss. Where none fits, it is an exception in reports/contacts.md, which names what blocks the second cut: the device width, or the layer, net and place of each blocking shape.
+- The contact check (dipsel/checks/contacts.py) takes each overlap of two connected layers that holds fewer cuts than least_cuts. It first asks whether the drawn cut is legal, and a cut that breaks a relaxed rule where it stands is a miss. It then lets both layers grow around the cut, as far as one more cut, its spacing and its widest enclosure reach, up to the relaxed spacing to shapes of other nets on the same layer, to the other layers that the table's rules name (poly.4, licon.14, difftap.9 and the implant and well enclosures) and to the cell outline less half the layer's spacing. A diffusion that forms a device grows only along its channel, because its width across is the device's. A second cut must keep every relaxed spacing of its own kind (licon.2, licon.4, licon.11, licon.14, licon.9+psd.5a, ct.2), licon.9 inside npc, and ct.2 to the kit's rail mcons of the rows above and below. Where one then fits, the overlap is a miss. Where none fits, it is an exception in reports/contacts.md, which names what blocks the second cut: the device width, or the layer, net and place of each blocking shape.
 
 Both checks read the GDS through one reader, which refuses a file whose only top cell is not the named cell, because shapes in a second top cell or in a parent would be checked by neither. Both refuse a cell that draws tap or via, for which the rule table has no relaxed values yet, and the relaxed check refuses a cell without diff, poly or li1. The gate writes its deck and reports into build/reports when it checks build/gds, and into the folder given by `--out` for any other GDS folder, which it refuses without one.
 

@@ -63,3 +63,20 @@ The sessions took 111 to 128 s for plat_1, 142 to 175 s for dlxtp_1 and 239 to 3
 | total | 774 |
 
 The three pgen_1 sessions took 175, 184 and 187 s, 9.1 core-minutes, most of it in the minimum CLK phase searches at the rated load. All twelve sessions came to 32.9 core-minutes. The 2-core run was not repeated.
+
+## With the stronger layout checks
+
+`bash .ci/run` at c4c8d27, on a clean clone with an empty HOME on this 8-core machine, passed in 811 s. The generator now runs the contact check on each cell to add second cuts, pytest gained the layout cases of tests/cases/ and the frame test of the built cells, and the layout gate still runs inside `make test`.
+
+| Step | Seconds |
+|---|---|
+| apt packages (make, patch) | 5 |
+| venv from requirements.txt | 106 |
+| layouts and LEF | 9 |
+| characterisation, 4 cells by 3 corners, 8 sessions at once | 348 |
+| pytest | 227 |
+| `signoff run signoff/dipsel.toml`, with both layout faults | 93 |
+| `signoff run signoff/kitref.toml` | 11 |
+| total | 811 |
+
+Against 781 s at 8f57b6a, pytest took about 40 s more and the dipsel signoff run about 20 s less. The 2-core run was not repeated.
