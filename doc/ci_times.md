@@ -79,4 +79,4 @@ The three pgen_1 sessions took 175, 184 and 187 s, 9.1 core-minutes, most of it 
 | `signoff run signoff/kitref.toml` | 11 |
 | total | 811 |
 
-Against 781 s at 8f57b6a, pytest took about 40 s more and the dipsel signoff run about 20 s less. The 2-core run was not repeated.
+Against the 774 s at 93bc7d7 above, pytest took 57 s more and the dipsel signoff run 23 s less. The 2-core run was not repeated.
