@@ -5,12 +5,13 @@ from pathlib import Path
 import gdsfactory as gf
 import klayout.db as db
 import pytest
-from tests.layout_cases import read_case, write_case
 
 from dipsel.cells import PLACEMENTS
 from dipsel.layout import frame
 from dipsel.tech import LAYERS
+from dipsel.tech.gds import region
 from dipsel.tech.layers import pdk_path
+from tests.layout_cases import read_case, write_case
 
 KIT_GDS = "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
@@ -172,7 +173,7 @@ def built_frame_problems(gds_path, lef_path, kit_edges):
         return ["GDS file %s holds no cell %s" % (gds_path, name)]
     dbu = layout.dbu
 
-    width, problem = outline_width(merged_layer(layout, cell, "areaid.standardc"), dbu, kit_edges)
+    width, problem = outline_width(region(layout, cell, "areaid.standardc"), dbu, kit_edges)
     if width is None:
         return [problem]
 
@@ -186,21 +187,14 @@ def built_frame_problems(gds_path, lef_path, kit_edges):
     }
     problems = []
     for layer, box in expected.items():
-        problems += box_problems(merged_layer(layout, cell, layer + ".drawing"), layer, box, dbu)
+        problems += box_problems(region(layout, cell, layer + ".drawing"), layer, box, dbu)
 
     # RAILS
     for layer in ("met1", "li1"):
         bands = rail_bands(kit_edges["%s rails" % layer][0], width)
-        problems += rail_problems(merged_layer(layout, cell, layer + ".drawing"), layer, bands, width, dbu)
+        problems += rail_problems(region(layout, cell, layer + ".drawing"), layer, bands, width, dbu)
 
     return problems + lef_problems(lef_path, name, width, kit_edges)
-
-
-def merged_layer(layout, cell, layer):
-    index = layout.find_layer(*LAYERS[layer])
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def outline_width(areaid, dbu, kit_edges):

@@ -7,9 +7,9 @@ from pathlib import Path
 import klayout.db as db
 
 from dipsel.layout import frame
-from dipsel.tech import LAYERS, LayerMapError, gds
+from dipsel.tech import LAYERS, gds
 from dipsel.tech.limits import LayoutLimitsError, limit
-from dipsel.tech.rules import RULES, UNRULED, WIDTHS, RuleTableError, relaxed
+from dipsel.tech.rules import RULES, WIDTHS, RuleTableError, relaxed
 
 REPORT = Path("reports/contacts.md")
 GRID_LIMIT = 24                   # coordinates per axis before a region falls back to trapezoids
@@ -132,13 +132,11 @@ class Layout:
         name = cell.name
         self.name = name
         self.units = round(1 / layout.dbu)
-        for layer, what in UNRULED.items():
-            if not self.flat(layout, cell, layer).is_empty():
-                raise ContactCheckError("%s draws %s, for which the rule table has no relaxed values" % (name, what))
-        self.layers = {layer: self.flat(layout, cell, layer + ".drawing") for layer in DRAWN}
+        gds.refuse_unruled(layout, cell, ContactCheckError)
+        self.layers = {layer: gds.region(layout, cell, layer + ".drawing", ContactCheckError) for layer in DRAWN}
         if self.layers["licon1"].is_empty():
             raise ContactCheckError("%s in %s has no licon1 shapes" % (name, path))
-        outline = self.flat(layout, cell, "areaid.standardc")
+        outline = gds.region(layout, cell, "areaid.standardc", ContactCheckError)
         if outline.is_empty():
             raise ContactCheckError("%s in %s has no areaid.standardc outline" % (name, path))
         self.outline = outline.bbox()
@@ -150,16 +148,6 @@ class Layout:
         self.layers["dlicon"] = licon.interacting(diff)
         self.layers["plicon"] = licon.interacting(poly).not_interacting(diff)
         self.connect(layout, cell)
-
-    def flat(self, layout, cell, name):
-        try:
-            number, datatype = LAYERS[name]
-        except LayerMapError as error:
-            raise ContactCheckError(str(error)) from None
-        index = layout.find_layer(number, datatype)
-        if index is None:
-            return db.Region()
-        return db.Region(cell.begin_shapes_rec(index)).merged()
 
     # NETS
     def connect(self, layout, cell):

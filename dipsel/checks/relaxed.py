@@ -5,11 +5,9 @@ import tempfile
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-import klayout.db as db
-
 from dipsel.tech import LAYERS
-from dipsel.tech.gds import read_cell
-from dipsel.tech.rules import RULES, UNRULED
+from dipsel.tech.gds import read_cell, refuse_unruled, region
+from dipsel.tech.rules import RULES
 
 DRAWN = {
     "poly": "poly.drawing", "diff": "diff.drawing", "tap": "tap.drawing", "licon1": "licon1.drawing",
@@ -146,18 +144,11 @@ def read_report(path):
     return markers
 
 
-def drawn(layout, cell, name):
-    index = layout.find_layer(*LAYERS[name])
-    return index is not None and not db.Region(cell.begin_shapes_rec(index)).is_empty()
-
-
 def read_layout(path, name):
     """Refuse a file that the deck would not check whole, before KLayout is started."""
     layout, cell = read_cell(path, name, RelaxedCheckError)
-    for layer, what in UNRULED.items():
-        if drawn(layout, cell, layer):
-            raise RelaxedCheckError("%s draws %s, for which the rule table has no relaxed values" % (name, what))
-    missing = [layer for layer in DEVICE_LAYERS if not drawn(layout, cell, layer)]
+    refuse_unruled(layout, cell, RelaxedCheckError)
+    missing = [layer for layer in DEVICE_LAYERS if region(layout, cell, layer, RelaxedCheckError).is_empty()]
     if missing:
         raise RelaxedCheckError("%s in %s has no shapes on %s, which every cell of the library draws"
                                 % (name, path, ", ".join(missing)))

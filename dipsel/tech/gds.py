@@ -2,6 +2,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+from dipsel.tech import LAYERS
+from dipsel.tech.layers import LayerMapError
+from dipsel.tech.rules import UNRULED
+
 GDS_HEADER = b"\x00\x06\x00\x02"
 NAMED_TOPS = 8                    # top cells named in a message, the rest only counted
 
@@ -37,3 +41,22 @@ def read_cell(path, name, error=RuntimeError):
         raise error("GDS file %s must hold exactly one top cell, named %s, but its %s %s"
                     % (path, name, found, listed))
     return layout, cell
+
+
+def region(layout, cell, name, error=RuntimeError):
+    """Merged shapes of one layer in a cell and below it, empty where the file has no such layer."""
+    try:
+        number, datatype = LAYERS[name]
+    except LayerMapError as reason:
+        raise error(str(reason)) from None
+    index = layout.find_layer(number, datatype)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def refuse_unruled(layout, cell, error=RuntimeError):
+    """Stop on a cell that draws a layer whose contacts the rule table has no relaxed values for."""
+    for layer, what in UNRULED.items():
+        if not region(layout, cell, layer, error).is_empty():
+            raise error("%s draws %s, for which the rule table has no relaxed values" % (cell.name, what))
