@@ -12,7 +12,7 @@ CELLS_SOURCES := $(wildcard dipsel/*.py dipsel/cells/*.py dipsel/layout/*.py dip
 # LIBRARY
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 TYPICAL := tt_025C_1v80
-CELLS := dipsel__pgen_1 dipsel__plat_1
+CELLS := dipsel__pgen_1 dipsel__plat_1 dipsel__dplat_1
 KIT_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1
 KIT_LEF := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 CHAR_SOURCES := $(wildcard dipsel/char/*.py) signoff/dipsel.limits.toml
@@ -28,6 +28,8 @@ all: check characterise
 	cp build/verilog/*.v verilog/
 	$(PYTHON) -m dipsel.views.comparison $(foreach corner,$(CORNERS),--pair lib/dipsel__$(corner).lib lib/kitref__$(corner).lib) \
 		--cells dipsel__plat_1 sky130_fd_sc_hd__dlxtp_1 --pulse dipsel__pgen_1 --run "make at $$(git rev-parse --short HEAD)" --out doc/comparison.md
+	$(PYTHON) -m dipsel.views.comparison $(foreach corner,$(CORNERS),--pair lib/dipsel__$(corner).lib lib/kitref__$(corner).lib) \
+		--cells dipsel__dplat_1 sky130_fd_sc_hd__dlxtp_1 --run "make at $$(git rev-parse --short HEAD)" --out doc/comparison_dplat_1.md
 
 $(VENV)/installed: requirements.txt
 	$(PYTHON_BASE) -m venv $(VENV)

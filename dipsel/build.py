@@ -14,7 +14,7 @@ def build(names, gds_folder, lef_folder):
         gds = Path(gds_folder) / (name + ".gds")
         gds.parent.mkdir(parents=True, exist_ok=True)
         cell.write_gds(gds)
-        lef = write_lef(gds, name, Path(lef_folder) / (name + ".lef"), placement.directions)
+        lef = write_lef(gds, name, Path(lef_folder) / (name + ".lef"), placement.directions, tuple(placement.labels or ()))
         print("%s: %d sites, %.3f um2, %s, %s" % (name, geometry.sites, geometry.sites * 0.46 * 2.72, gds, lef))
 
 

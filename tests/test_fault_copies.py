@@ -3,6 +3,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -47,7 +48,8 @@ def test_tight_spacing_passes_the_kit_drc_and_fails_ours(tmp_path):
                          cwd=copy, capture_output=True, text=True)
     report = json.loads((copy / "build" / "signoff" / "dipsel" / "report.json").read_text())
     items = {item["name"]: item["status"] for item in report["checks"]["drc"]["items"]}
-    assert items == {"dipsel__pgen_1": "pass", "dipsel__plat_1": "pass"}, run.stdout[-2000:]
+    drawn = tomllib.loads((copy / "signoff" / "dipsel.toml").read_text())["library"]["cells"]
+    assert items == {name: "pass" for name in drawn}, run.stdout[-2000:]
 
     deck = tmp_path / "relaxed.drc"
     deck.write_text(relaxed.deck_text())

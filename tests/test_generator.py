@@ -285,3 +285,106 @@ def test_long_gate_pad_holds_two_contacts_where_they_fit(length, count):
             and abs(box.center().x * generator.DBU - x) < length / 2]
     assert len(held) == count
     assert cell.markers() == []
+
+
+# ONE-ROW COLUMNS
+def access_pair(p="VPWR [A] Y [=] Y [A] VPWR", **changes):
+    """Two inverter fingers with an nfet-only column between them, whose p row is given."""
+    fields = dict(
+        name="access_pair", p=p, n="VGND [A] Y [G] Z [A] VGND", pads="L U L", bridges=(),
+        routes=[li1("Y", "s1.n s1.p")], pins={"A": "c0.L"}, directions={"A": "INPUT"},
+    )
+    fields.update(changes)
+    return generator.Placement(**fields)
+
+
+def row_boxes(cell, row):
+    band = (0, 0, 1000, 1.0) if row == "n" else (0, 1.5, 1000, frame.HEIGHT)
+    window = generator.db.Region(generator.db.Box(*(round(value / generator.DBU) for value in band)))
+    return sorted((polygon.bbox() for polygon in (cell.region("diff") & window).each()), key=lambda box: box.left)
+
+
+def test_row_with_columns_without_devices():
+    gates, slots = parse_row("[-] X1 [X0] VPWR [=] VPWR [X1] X2 [-] [-]")
+    assert gates == [None, "X0", generator.THROUGH, "X1", None, None]
+    assert slots == [[], ["X1"], ["VPWR"], ["VPWR"], ["X2"], [], []]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("A [=] B [G] C", "on both sides"), ("A | B [-] C [G] D", "no break beside it"), ("A [-] B [G] C", "no device beside"),
+    ("A [G] B [-] C", "no device beside"), ("[-] [-]", "has no gate"), ("[-] [G] A", "needs a strip before it"),
+])
+def test_garbled_one_row_columns_are_refused(text, message):
+    with pytest.raises(PlacementError, match=message):
+        parse_row(text)
+
+
+def test_strip_passes_a_column_without_a_device():
+    cell = compact(access_pair())
+    assert cell.markers() == []
+    p_row = row_boxes(cell, "p")
+    assert len(p_row) == 1 and p_row[0].left * generator.DBU < cell.columns[0] < cell.columns[2] < p_row[0].right * generator.DBU
+    assert len(row_boxes(cell, "n")) == 1
+
+
+def test_strips_end_beside_a_column_without_a_device():
+    cell = compact(access_pair(p="VPWR [A] Y [-] V [A] VPWR"))
+    assert cell.markers() == []
+    p_row = row_boxes(cell, "p")
+    assert len(p_row) == 2
+    assert p_row[1].left - p_row[0].right >= round(generator.relaxed("difftap.3") / generator.DBU)
+    assert p_row[0].right * generator.DBU < cell.columns[1] < p_row[1].left * generator.DBU
+
+
+def test_one_row_gate_stops_at_its_contact():
+    cell = Cell(access_pair()).build()
+    top = max(box.top for net, box in cell.shapes["poly"] if net == "G") * generator.DBU
+    assert top == pytest.approx(cell.stack.rows["U"] + generator.WIDTHS["licon1"] / 2 + generator.relaxed("licon.8a"))
+
+
+def test_one_row_column_without_a_gate_contact_is_refused():
+    with pytest.raises(PlacementError, match="one row only"):
+        Cell(access_pair(pads="L - L"))
+
+
+def test_column_without_a_device_in_either_row_is_refused():
+    with pytest.raises(PlacementError, match="neither row"):
+        Cell(access_pair(n="VGND [A] Y [=] Y [A] VGND"))
+
+
+@pytest.mark.parametrize("pad, refused", [("L", False), ("U", True)])
+def test_bridge_passes_only_a_gate_that_stops_below_it(pad, refused):
+    placement = access_pair(pads="- %s -" % pad, bridges=((0, 2, "P"),))
+    if refused:
+        with pytest.raises(PlacementError, match="joins gates of other nets"):
+            Cell(placement).build()
+    else:
+        assert compact(placement).markers() == []
+
+
+def test_dplat_1_has_no_relaxed_marker():
+    cell = compact(PLACEMENTS["dipsel__dplat_1"])
+    assert cell.markers() == []
+    assert cell.sites == 26
+
+
+def test_storage_node_without_label_is_refused():
+    placement = PLACEMENTS["dipsel__dplat_1"]
+    labels = dict(placement.labels)
+    del labels["X2"]
+    with pytest.raises(PlacementError, match="storage node X2 has no label"):
+        generator.component(generator.Placement(**{**placement.__dict__, "labels": labels}))
+
+
+def test_label_off_its_net_is_refused():
+    placement = PLACEMENTS["dipsel__dplat_1"]
+    labels = dict(placement.labels, X2="s8.p")
+    with pytest.raises(PlacementError, match="label X2 at s8.p"):
+        generator.component(generator.Placement(**{**placement.__dict__, "labels": labels}))
+
+
+def test_bridge_drawn_the_same_from_either_end():
+    forward = Cell(PLAT_1).build()
+    backward = Cell(generator.Placement(**{**PLAT_1.__dict__, "bridges": tuple((last, first, row) for first, last, row
+                                                                                   in PLAT_1.bridges)})).build()
+    assert sorted(backward.shapes["poly"]) == sorted(forward.shapes["poly"])

@@ -268,3 +268,23 @@ def test_failed_run_writes_nothing(tmp_path, capsys):
     assert main([str(gds), cell_name, str(lef), "--pins", "A:INPUT,Q:OUTPUT"]) == 1
     assert not lef.exists()
     assert "pin Q has no li1.label" in capsys.readouterr().err
+
+
+def inner_node(component):
+    pin_a(component)
+    rect(component, "li1.drawing", 0.90, 0.60, 1.10, 2.00)
+    label(component, "X0", "li1.label", 1.00, 1.30)
+
+
+def test_inner_label_is_no_pin(tmp_path):
+    gds, cell_name = build(tmp_path, inner_node)
+    macro = parse_macro(lef_text(gds, cell_name, {"A": "INPUT"}, inner=("X0",)), cell_name)
+    assert "X0" not in macro["pins"]
+    with pytest.raises(LefError, match="X0 names no pin"):
+        lef_text(gds, cell_name, {"A": "INPUT"})
+
+
+def test_name_both_pin_and_inner_label(tmp_path):
+    gds, cell_name = build(tmp_path, pin_a)
+    with pytest.raises(LefError, match="both as a pin and as an inner label"):
+        lef_text(gds, cell_name, {"A": "INPUT"}, inner=("A",))

@@ -1,3 +1,3 @@
-from dipsel.cells import pgen, plat
+from dipsel.cells import dplat, pgen, plat
 
-PLACEMENTS = {placement.name: placement for placement in pgen.PLACEMENTS + plat.PLACEMENTS}
+PLACEMENTS = {placement.name: placement for placement in pgen.PLACEMENTS + plat.PLACEMENTS + dplat.PLACEMENTS}

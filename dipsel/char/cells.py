@@ -47,6 +47,7 @@ class Corner:
 
 CELLS = {cell.name: cell for cell in (
     Cell("dipsel__plat_1", "latch", data="D", clock="PULSE", output="Q"),
+    Cell("dipsel__dplat_1", "latch", data="D", clock="PULSE", output="Q"),
     Cell("sky130_fd_sc_hd__dlxtp_1", "latch", data="D", clock="GATE", output="Q"),
     Cell("sky130_fd_sc_hd__dfxtp_1", "flop", data="D", clock="CLK", output="Q"),
     Cell("dipsel__pgen_1", "pulse", data=None, clock="CLK", output="PULSE"),

@@ -48,6 +48,8 @@ class Placement:
     widths: dict = None               # column -> (wn, wp) for devices wider than the rows
     lengths: dict = None              # column -> gate length for long-channel devices
     break_pads: tuple = ()            # (bN, net, L or U) gate contacts in the break of slot N
+    storage: tuple = ()               # storage nodes of each DICE latch, in ring order X0 to X3
+    labels: dict = None               # inner net -> point, labelled on li1 but not a pin
 
 
 @dataclass
@@ -66,18 +68,28 @@ def met1(net, points):
 
 
 TOKEN = re.compile(r"\[([^\]]+)\]|\||[^\s\[\]|]+")
+EMPTY = "-"                           # a column with no device in this row, the strips beside it end
+THROUGH = "="                         # a column with no device in this row, one strip passes it
 
 
 def parse_row(text):
-    """Row text to gate nets and, per slot, a list of one net or two nets (a break)."""
+    """Row text to gate nets (None where the row has no device) and, per slot, a list of no net, one net or
+    two nets (a break)."""
     gates, slots, current = [], [], []
     for match in TOKEN.finditer(text):
         token = match.group(0)
         if match.group(1):
-            if len(current) not in (1, 2) or None in current:
-                raise PlacementError("row '%s': a gate needs a strip before it, found %s" % (text, current or "none"))
-            slots.append(current)
-            gates.append(match.group(1))
+            gate = match.group(1).strip()
+            if gate in (EMPTY, THROUGH):
+                if len(current) > 1 or None in current:
+                    raise PlacementError("row '%s': a column without a device takes no break beside it" % text)
+                slots.append(current)
+                gates.append(None if gate == EMPTY else THROUGH)
+            else:
+                if len(current) not in (1, 2) or None in current:
+                    raise PlacementError("row '%s': a gate needs a strip before it, found %s" % (text, current or "none"))
+                slots.append(current)
+                gates.append(gate)
             current = []
         elif token == "|":
             if len(current) != 1:
@@ -90,11 +102,24 @@ def parse_row(text):
                 current[-1] = token
             else:
                 current.append(token)
-    if len(current) not in (1, 2) or None in current:
+    if None in current or (gates and gates[-1] is not None and len(current) not in (1, 2)) or len(current) > 2:
         raise PlacementError("row '%s' must end with a strip" % text)
+    if gates and gates[-1] in (None, THROUGH) and len(current) > 1:
+        raise PlacementError("row '%s': a column without a device takes no break beside it" % text)
     slots.append(current)
-    if not gates:
+    if not any(gate not in (None, THROUGH) for gate in gates):
         raise PlacementError("row '%s' has no gate" % text)
+    for index, gate in enumerate(gates):
+        if gate == THROUGH and not (len(slots[index]) == 1 and slots[index] == slots[index + 1]):
+            raise PlacementError("row '%s': a strip passing column %d needs its net on both sides" % (text, index))
+    # a strip needs a device beside it, and a device a strip on each side
+    for index, slot in enumerate(slots):
+        left = index > 0 and gates[index - 1] not in (None, THROUGH)
+        right = index < len(gates) and gates[index] not in (None, THROUGH)
+        if slot and not (left or right):
+            raise PlacementError("row '%s': strip %s has no device beside it" % (text, "/".join(slot)))
+        if (left or right) and not slot:
+            raise PlacementError("row '%s': a gate needs a strip on each side" % text)
     return gates, slots
 
 
@@ -152,6 +177,8 @@ class Stack:
             "MA": self.rows["L"],
             "MB": self.rows["U"],
             "M3": min(snap(high), round(self.p_strap[1] - mcon_half - relaxed("ct.4"), 3)),
+            "G": 0.0,                 # the VGND rail line, for a met1 route that ties a gate to it
+            "R": frame.HEIGHT,        # the VPWR rail line
         }
         if self.y["M0"] + mcon_half + relaxed("ct.4") > self.n_strap[1] + 1e-9:
             raise PlacementError("n strips of %.3f um hold no mcon clear of the met1 rail (m1.2)" % wn)
@@ -208,19 +235,23 @@ MET1_END = WIDTHS["mcon"] / 2 + relaxed("m1.5")
 
 
 # HORIZONTAL PLACE
-def base_gaps(p_slots, n_slots, internal, lengths):
+def base_gaps(rows, internal, lengths):
+    """Least gate pitch of each gap, from what each row holds there: rows are (devices present, slots) pairs."""
     licon = WIDTHS["licon1"]
     gaps = []
-    for index, (p_slot, n_slot) in enumerate(zip(p_slots[1:-1], n_slots[1:-1])):
+    for index in range(len(lengths) - 1):
         gate = (lengths[index] + lengths[index + 1]) / 2
         contacted = gate + 2 * relaxed("licon.11") + licon
         plain = gate + relaxed("poly.2")
         broken = gate + 2 * END + relaxed("difftap.3")
         need = 0
-        for slot in (p_slot, n_slot):
+        for present, slots in rows:
+            slot = slots[index + 1]
             if len(slot) == 2:
                 need = max(need, broken)
-            elif slot[0] in internal:
+            elif not slot:
+                need = max(need, plain)
+            elif slot[0] in internal and present[index] and present[index + 1]:
                 need = max(need, plain)
             else:
                 need = max(need, contacted)
@@ -238,18 +269,30 @@ class Cell:
         self.stack = Stack(placement.wn, placement.wp)
         p_gates, self.p_slots = parse_row(placement.p)
         n_gates, self.n_slots = parse_row(placement.n)
-        if p_gates != n_gates:
+        self.present = {"p": [gate not in (None, THROUGH) for gate in p_gates],
+                        "n": [gate not in (None, THROUGH) for gate in n_gates]}
+        self.through = {"p": [gate == THROUGH for gate in p_gates], "n": [gate == THROUGH for gate in n_gates]}
+        if len(p_gates) != len(n_gates) or any(self.present["p"][index] and self.present["n"][index]
+                                               and p_gates[index] != n_gates[index] for index in range(len(p_gates))):
             raise PlacementError("%s: p gates %s and n gates %s differ; split columns are not drawn yet"
                                  % (placement.name, p_gates, n_gates))
-        self.gates = p_gates
+        if not all(p or n for p, n in zip(self.present["p"], self.present["n"])):
+            raise PlacementError("%s: a column has a device in neither row" % placement.name)
+        self.gates = [p_gates[index] if self.present["p"][index] else n_gates[index] for index in range(len(p_gates))]
         pads = placement.pads.split()
         if len(pads) != len(self.gates) or any(pad not in ("L", "U", "-") for pad in pads):
             raise PlacementError("%s: pads '%s' must give L, U or - for each of %d columns"
                                  % (placement.name, placement.pads, len(self.gates)))
         self.pads = pads
-        for slots in (self.p_slots, self.n_slots):
-            for end in (slots[0], slots[-1]):
-                if len(end) != 1 or end[0] in placement.internal:
+        # a device in one row only ends its poly at its own gate contact
+        for index, pad in enumerate(pads):
+            if pad == "-" and not (self.present["p"][index] and self.present["n"][index]):
+                raise PlacementError("%s: column %d has a device in one row only and needs a gate contact"
+                                     % (placement.name, index))
+        for row, slots in (("p", self.p_slots), ("n", self.n_slots)):
+            for index, slot in enumerate(slots):
+                inner = 0 < index < len(self.gates) and self.present[row][index - 1] and self.present[row][index]
+                if len(slot) == 1 and not inner and slot[0] in placement.internal:
                     raise PlacementError("%s: a row must end in a contacted strip" % placement.name)
 
         # DEVICE WIDTHS
@@ -265,7 +308,8 @@ class Cell:
         # a strip keeps one width, so wide devices sit between breaks or at the row ends
         for row, slots in (("n", self.n_slots), ("p", self.p_slots)):
             for index in range(1, len(self.gates)):
-                if len(slots[index]) == 1 and self.widths[row][index - 1] != self.widths[row][index]:
+                left = self.neighbour(row, index, -1)
+                if left is not None and self.widths[row][left] != self.widths[row][index] and self.present[row][index]:
                     raise PlacementError("%s: the %s row changes width at slot s%d without a break"
                                          % (placement.name, row, index))
         self.break_pads = {}
@@ -287,7 +331,8 @@ class Cell:
         self.lengths = [round(lengths.get(index, WIDTHS["poly"]), 3) for index in range(len(self.gates))]
 
         # extras push an end or break contact away from its own gate; widen opens a gap as a whole
-        self.base = base_gaps(self.p_slots, self.n_slots, placement.internal, self.lengths)
+        self.base = base_gaps(((self.present["p"], self.p_slots), (self.present["n"], self.n_slots)),
+                              placement.internal, self.lengths)
         self.widen = list(widen or [0.0] * len(self.base))
         self.extras = dict(extras or {})
         last = len(self.base) + 1
@@ -303,6 +348,23 @@ class Cell:
         self.shapes = {}                  # layer -> list of (net, box)
         self.mcon_points = []
         self.rail_strips = []             # (net, x) of each supply strip, where tabs may go
+
+    def neighbour(self, row, index, step):
+        """The device column that the strip in slot index reaches in direction step (-1 left, +1 right), or None
+        where the strip ends there. A strip passes a column without a device in its row when the same net lies
+        on both sides of that column."""
+        slots = self.n_slots if row == "n" else self.p_slots
+        slot = slots[index]
+        if len(slot) != 1:
+            return None
+        column = index - 1 if step < 0 else index
+        if not 0 <= column < len(self.gates):
+            return None
+        if self.present[row][column]:
+            return column
+        if self.through[row][column]:
+            return self.neighbour(row, index - 1 if step < 0 else index + 1, step)
+        return None
 
     def extra(self, reference):
         return self.extras.get(reference, 0.0)
@@ -378,30 +440,53 @@ class Cell:
 
     def slot_width(self, row, index, side=""):
         """Device width of the strip a slot belongs to."""
-        widths = self.widths[row]
-        return widths[index] if index == 0 or side == "R" else widths[index - 1]
+        widths, present = self.widths[row], self.present[row]
+        if index == 0 or side == "R" or not present[index - 1]:
+            return widths[index]
+        return widths[index - 1]
+
+    def strip_ends(self, row, index):
+        """(left, right) x of the diffusion of the device in column index."""
+        slots = self.n_slots if row == "n" else self.p_slots
+        licon_end = WIDTHS["licon1"] / 2 + relaxed("licon.5c")
+        last = len(self.gates)
+        ends = []
+        for slot, step in ((index, -1), (index + 1, +1)):
+            edge = self.columns[index] + step * self.half(index)
+            reach = self.neighbour(row, slot, step)
+            if reach is not None:
+                ends.append(self.columns[reach])
+            elif slot == 0:
+                ends.append(edge - END - self.extra("s0"))
+            elif slot == last:
+                ends.append(edge + END + self.extra("s%d" % last))
+            elif len(slots[slot]) == 2:
+                side = "L" if step > 0 else "R"
+                ends.append(edge + step * (END + self.extra("s%d%s" % (slot, side))))
+            else:
+                # the strip ends beside a column without a device in this row, past its contact
+                contact = self.slot_x("s%d" % slot, routed=False)
+                ends.append(contact + step * licon_end if step > 0 else min(edge - END, contact - licon_end))
+        if ends[1] < self.columns[index] + self.half(index) + END:
+            ends[1] = round(self.columns[index] + self.half(index) + END, 3)
+        return round(ends[0], 3), round(ends[1], 3)
 
     def draw_diffusion(self, row, slots):
-        """One diffusion box per strip, from end contact to end contact or break."""
-        last = len(slots) - 1
-        left = self.columns[0] - self.half(0) - END - self.extra("s0")
-        for index in range(1, last + 1):
-            if index == last:
-                right = self.columns[-1] + self.half(-1) + END + self.extra("s%d" % last)
-            elif len(slots[index]) == 2:
-                right = self.columns[index - 1] + self.half(index - 1) + END + self.extra("s%dL" % index)
-            else:
+        """One diffusion box per device, reaching its neighbours along an unbroken strip."""
+        for index in range(len(self.gates)):
+            if not self.present[row][index]:
                 continue
-            bottom, top = self.stack.diffusion(row, self.widths[row][index - 1])
+            left, right = self.strip_ends(row, index)
+            bottom, top = self.stack.diffusion(row, self.widths[row][index])
             self.add("diff", None, left, bottom, right, top)
-            if index < last:
-                left = self.columns[index] - self.half(index) - END - self.extra("s%dR" % index)
 
     def draw_rows(self):
         licon = WIDTHS["licon1"]
         for row, slots in (("p", self.p_slots), ("n", self.n_slots)):
             self.draw_diffusion(row, slots)
             for index, slot in enumerate(slots):
+                if not slot:
+                    continue
                 if len(slot) == 2:
                     pieces = [(slot[0], "s%dL" % index, "L"), (slot[1], "s%dR" % index, "R")]
                 else:
@@ -429,10 +514,10 @@ class Cell:
         cap = relaxed("poly.8")
         licon = WIDTHS["licon1"]
         pads = []
+        spans = [self.poly_span(index) for index in range(len(self.gates))]
         for index, (x, net, pad) in enumerate(zip(self.columns, self.gates, self.pads)):
-            bottom = stack.diffusion("n", self.widths["n"][index])[0]
-            top = stack.diffusion("p", self.widths["p"][index])[1]
-            self.add("poly", net, x - self.half(index), bottom - cap, x + self.half(index), top + cap)
+            bottom, top = spans[index]
+            self.add("poly", net, x - self.half(index), bottom, x + self.half(index), top)
             if pad != "-":
                 pads.append((net, x, pad, self.pad_licons(index)))
         pads += [(net, self.break_pad_x(reference), pad, 1)
@@ -459,16 +544,20 @@ class Cell:
                     ends.append((self.break_pad_x(end), index, net))
                 else:
                     raise PlacementError("%s: bridge end %r is neither a column nor a break pad" % (self.placement.name, end))
-            (x0, first_column, net), (x1, last_column, last_net) = ends
-            covered = [index for index, x in enumerate(self.columns) if x0 - 1e-9 <= x <= x1 + 1e-9]
-            if last_net != net or any(self.gates[index] != net for index in covered):
-                raise PlacementError("%s: bridge %s-%s joins gates of other nets" % (self.placement.name, first, last))
+            # a bridge may be given from either end
+            (x0, first_column, net), (x1, last_column, last_net) = sorted(ends)
             if row == "M":
                 y = self.middle_bridge()
             elif row in stack.bridges:
                 y = stack.bridges[row]
             else:
                 raise PlacementError("%s: bridge row %s is not N, P or M" % (self.placement.name, row))
+            # a bridge passes a gate of another net only where that gate's poly stops short of its row
+            covered = [index for index, x in enumerate(self.columns) if x0 - 1e-9 <= x <= x1 + 1e-9]
+            crossed = [index for index in covered if self.gates[index] != net
+                       and spans[index][0] < y + half + 1e-9 and spans[index][1] > y - half - 1e-9]
+            if last_net != net or crossed:
+                raise PlacementError("%s: bridge %s-%s joins gates of other nets" % (self.placement.name, first, last))
             self.add("poly", net, x0 - half, y - half, x1 + half, y + half)
 
         rows = [stack.rows[pad] for net, x, pad, count in pads]
@@ -476,6 +565,21 @@ class Cell:
             margin = relaxed("licon.9")
             self.add("npc", None, 0, min(rows) - licon / 2 - margin, self.sites * frame.SITE_WIDTH,
                      max(rows) + licon / 2 + margin)
+
+    def poly_span(self, index):
+        """(bottom, top) of a column's gate poly: past the diffusion by the end cap, or to its gate contact in a
+        row without a device."""
+        stack, pad = self.stack, self.pads[index]
+        cap, reach = relaxed("poly.8"), WIDTHS["licon1"] / 2 + relaxed("licon.8a")
+        if self.present["n"][index]:
+            bottom = stack.diffusion("n", self.widths["n"][index])[0] - cap
+        else:
+            bottom = stack.rows[pad] - reach
+        if self.present["p"][index]:
+            top = stack.diffusion("p", self.widths["p"][index])[1] + cap
+        else:
+            top = stack.rows[pad] + reach
+        return round(bottom, 3), round(top, 3)
 
     def middle_bridge(self):
         """y of a poly bridge between the widest n and p devices, keeping poly.4 to both."""
@@ -778,6 +882,21 @@ def frame_rails(cell, layer):
 
 def component(placement):
     cell = add_cuts(compact(placement))
+
+    # storage nodes are labelled, so that an extraction and our own checks know them by name
+    labels = dict(placement.labels or {})
+    unlabelled = [node for ring in placement.storage for node in ring if node not in labels]
+    if unlabelled:
+        raise PlacementError("%s: storage node %s has no label" % (placement.name, ", ".join(unlabelled)))
+    texts = []
+    for kind, net, text in [("pin", net, text) for net, text in placement.pins.items()] + \
+                           [("label", net, text) for net, text in labels.items()]:
+        x, y = cell.point(text)
+        if (cell.region("li1", net) & db.Region(db.Box(round(x / DBU) - 1, round(y / DBU) - 1,
+                                                         round(x / DBU) + 1, round(y / DBU) + 1))).is_empty():
+            raise PlacementError("%s: %s %s at %s is not on li1 of its net" % (placement.name, kind, net, text))
+        texts.append((net, x, y))
+
     result = gf.Component(name=placement.name)
     frame.draw(result, cell.sites)
     for layer, shapes in cell.shapes.items():
@@ -790,11 +909,7 @@ def component(placement):
         for polygon in region.merged().each():
             result.add_polygon([(point.x * DBU, point.y * DBU) for point in polygon.each_point_hull()],
                                layer=LAYERS[name])
-    for net, text in placement.pins.items():
-        x, y = cell.point(text)
-        if (cell.region("li1", net) & db.Region(db.Box(round(x / DBU) - 1, round(y / DBU) - 1,
-                                                         round(x / DBU) + 1, round(y / DBU) + 1))).is_empty():
-            raise PlacementError("%s: pin %s at %s is not on li1 of its net" % (placement.name, net, text))
+    for net, x, y in texts:
         result.add_label(net, position=(x, y), layer=LAYERS["li1.label"])
     result.info["sites"] = cell.sites
     result.info["columns"] = cell.columns

@@ -150,8 +150,12 @@ def check_directions(directions):
             raise LefError("pin %s has direction %s, expected one of %s" % (name, direction, ", ".join(DIRECTIONS)))
 
 
-def lef_text(gds_path, cell_name, directions):
+def lef_text(gds_path, cell_name, directions, inner=()):
+    """The LEF abstract of a cell. Names in inner are li1 labels of nets that are not pins."""
     check_directions(directions)
+    shared = sorted(set(inner) & set(directions))
+    if shared:
+        raise LefError("%s is given both as a pin and as an inner label" % ", ".join(shared))
     layout, cell = read_cell(gds_path, cell_name)
     dbu = layout.dbu
 
@@ -170,6 +174,8 @@ def lef_text(gds_path, cell_name, directions):
     rail_texts = {}
     for layer, text in labels(layout, cell):
         name = text.string
+        if layer == "li1.label" and name in inner:
+            continue
         if layer == "li1.label":
             signal_texts.setdefault(name, []).append(text)
         elif layer == "met1.label" and name in RAILS:
@@ -267,8 +273,8 @@ def lef_text(gds_path, cell_name, directions):
     return "\n".join(lines)
 
 
-def write_lef(gds_path, cell_name, lef_path, directions):
-    text = lef_text(gds_path, cell_name, directions)
+def write_lef(gds_path, cell_name, lef_path, directions, inner=()):
+    text = lef_text(gds_path, cell_name, directions, inner)
     path = Path(lef_path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
