@@ -24,7 +24,9 @@ First review
      - Qcrit is bisected on the log of the charge from 1 to 1000 fC after both ends are tried,
        and "above 1000 fC" counts as a result. A sweep of 17 charges spaced by 1.54 brackets it.
        Each strike integral must match Q within 1%, and a bare 10 fF node must give C VDD / 2.
-     - pending: strike tool tests (radiation study), dplat_bracket and dice_bracket
+     - tests/test_strike_search.py and tests/test_strike_decks.py (bare 10 fF node at 9.025 fC
+       against 9 fC, nodes that flip at 0.9 fC and hold at 1100 fC), and dplat_bracket under
+       ``signoff run`` at 0f7b030. Pending: dice_bracket
    * - R2
      - blocker
      - With dont_touch on the pulse nets, clock tree synthesis treats PULSE pins as clock
@@ -50,7 +52,8 @@ First review
        while the partner of a flipped node can flip at about 2 fC.
      - The strike bench measures the partner Qcrit (Q_p) with the first node struck at
        100 fC and prints the separation D ln(100 fC / Q_p), which must not exceed 2.0 um.
-     - pending: strike tool (radiation study), dplat_partner and dice_partner
+     - dplat_partner under ``signoff run`` at 0f7b030, which printed 1.50, 1.61 and 1.47 um at
+       tt, ss and ff. Pending: dice_partner
    * - R5
      - major
      - At ss, slow edges into 21 fF turn a 225 ps pulse into a triangle peaking near 79% of
@@ -89,7 +92,9 @@ First review
      - The cut gate is tied to the rail that turns its device off, and the strike tool fails
        on any convergence warning. Each fault has a build step that regenerates what it
        touches, by relative paths.
-     - pending: planted faults in signoff/dipsel.toml (faults check of ``signoff run``)
+     - the cut_cross_coupling [[fault]] of signoff/dipsel.toml, whose patch ties X1's pfet gate
+       to VPWR in the CDL and the placement and whose build is ``make views`` (faults check of
+       ``signoff run``)
    * - R9
      - major
      - The KLayout deck has no check for licon.5a, licon.5c, licon.8, licon.11, poly.7,
@@ -151,8 +156,8 @@ schematic netlist, because the cells involved are not drawn yet. The decks are i
      - Each adjacent pair, the p drain of a node at 0 with the n drain of its successor at 1,
        joins the pair, partner and separation checks in both stored states (narrowed by R14). The separation
        check measures across diffusion types, so such drains sit 2.0 um apart in any direction.
-     - pending: spec rows dplat_adjacent_pair and dice_adjacent_pair in signoff/dipsel.toml,
-       strike tool and separation check
+     - dplat_adjacent_pair under ``signoff run`` at 0f7b030. Pending: dice_adjacent_pair and the
+       separation check
    * - S2
      - major
      - The pulse generator has no minimum CLK high or low time. On a schematic pgen_1 at ss
@@ -200,7 +205,9 @@ rows and settled the ct.4 conflict at the rails.
        good layouts, and a bench built on node numbering fails on a CDL numbered the other way.
      - The pairs come from the CDL's gate connections. Those pairs are struck and measured,
        and the reverse pairs are struck as a control that must not upset.
-     - pending: strike tool, separation check, dplat_adjacent_pair and dice_adjacent_pair
+     - tests/test_strike_circuit.py (pairs of dplat_1's CDL and of strike_reversed.cdl, whose
+       ring is numbered the other way) and dplat_adjacent_pair under ``signoff run`` at 0f7b030.
+       Pending: the separation check and dice_adjacent_pair
    * - R15
      - major
      - signoff reads only rows of its configuration's name, so ``signoff run --release`` can
@@ -323,3 +330,53 @@ input in tests/cases/ with its expected result.
        signoff/pending.
      - Every spacing between two layers also marks their overlap.
      - test_diffusion_licon_beside_and_on_a_gate in tests/test_relaxed.py
+
+Probes of dplat_1 and the strike tool
+=====================================
+
+These cases came up while dplat_1 and the strike tool were built and signed off. Each was fixed
+before the views were committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 35 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - major
+     - signoff's arcs check found dplat_1's D capacitance at 99.9 fF at tt against 5.2 to
+       24.5 fF in ngspice. The characteriser took the worst charge over every input slew, and on
+       a 1.5 ns edge into a pin that writes a storage node through an access device the driver
+       also carries the contention current while the node resists.
+     - Pin charge is taken at the fastest slew only, at the worst side state.
+     - the arcs check of ``signoff run``
+   * - D2
+     - major
+     - A poly bridge given from its right end was drawn from the inner edges of its two ends, so
+       the bridge from dplat_1's break pad to the output gate met the pad in a 0.07 um neck, a
+       poly.1a error in both kit decks that the generator's own markers do not check.
+     - The generator orders a bridge's ends before drawing it and before checking the gates it
+       passes.
+     - test_bridge_drawn_the_same_from_either_end in tests/test_generator.py and the drc check of
+       ``signoff run``
+   * - D3
+     - major
+     - The lost_contact patch looked for the VPWR strip of slot s1 in every cell, so on dplat_1,
+       whose s1 is a break, the patched build would stop before the layout gate ran.
+     - The patch removes the licon in plat_1 only.
+     - the faults check of ``signoff run`` and tests/test_fault_copies.py
+   * - D4
+     - major
+     - Under cut_cross_coupling at ss, X1 reached only 0.727 V through its access nfet, and the
+       strike bench stopped with an error because the state was not set. signoff counts an error
+       as no catch.
+     - A copy whose nodes are not at their stored values when struck counts against the cell in
+       every figure (an upset where the strike must hold, a miss where it must upset), and the
+       bench prints how many copies did not hold their state.
+     - test_copies_that_did_not_hold_their_state_count_against_the_cell and
+       test_copy_not_at_its_state_when_struck_is_neither_upset_nor_held, and the faults check of
+       ``signoff run``

@@ -127,7 +127,6 @@ HELD = "c0_n0_held = 1.8\nc0_s0_charge = 1.0002e-13\n"
     (HELD + "c0_n0_judged = 0.1\nError: measure c0_n0_judged (FIND) : out of interval", 0, SimulationError,
      "out of interval"),
     (HELD + "c0_n0_judged = 0.1", 1, SimulationError, "exited with status 1"),
-    (HELD.replace("1.8", "0.7") + "c0_n0_judged = 0.1", 0, StrikeError, "N of copy c0 \\(1\\) is at 0.700 V"),
 ])
 def test_garbled_or_failed_ngspice_run_fails(tmp_path, monkeypatch, output, status, error, message):
     monkeypatch.setenv("FAKE_NGSPICE_OUTPUT", output)
@@ -135,6 +134,14 @@ def test_garbled_or_failed_ngspice_run_fails(tmp_path, monkeypatch, output, stat
 
     with pytest.raises(error, match=message):
         runner(tmp_path, "strike_node_10f", FAKE).run("fake", [Copy(ONE, (("N", 100 * FC),))])
+
+
+@pytest.mark.parametrize("held, judged, outcome", [("1.8", "0.1", True), ("1.8", "1.7", False), ("0.7", "0.1", None),
+                                                    ("0.7", "1.7", None)])
+def test_copy_not_at_its_state_when_struck_is_neither_upset_nor_held(tmp_path, monkeypatch, held, judged, outcome):
+    monkeypatch.setenv("FAKE_NGSPICE_OUTPUT", HELD.replace("1.8", held) + "c0_n0_judged = %s" % judged)
+
+    assert runner(tmp_path, "strike_node_10f", FAKE).run("fake", [Copy(ONE, (("N", 100 * FC),))]) == [outcome]
 
 
 def test_fake_run_that_prints_every_value_is_judged(tmp_path, monkeypatch):

@@ -84,7 +84,8 @@ class Characteriser:
                 for event in run.plan.events:
                     if event.tag == "quiet":
                         found[(event.pin, event.rising)].append(run.energy(event))
-                        charges[(event.pin, event.rising)].append(run.charge(event))
+                        if slew == SLEWS[0]:
+                            charges[(event.pin, event.rising)].append(run.charge(event))
                 for key, values in found.items():
                     energy[key].append(worst(values))
         return energy, charges
@@ -107,7 +108,9 @@ class Characteriser:
                     result["fall_transition"][i][j] = run.transition(down, False) / NS
                     result["energy_rise"][i][j] = (run.energy(up), up.stop - up.start)
                     result["energy_fall"][i][j] = (run.energy(down), down.stop - down.start)
-                    if j == 0:
+                    # pin charge at the fastest edge only: a slow edge into a pin that writes a storage
+                    # node directly adds the contention current, which is no capacitance
+                    if i == 0 and j == 0:
                         charges[(related, up.rising)].append(run.charge(up))
                         charges[(related, down.rising)].append(run.charge(down))
         result["related"] = related
@@ -176,7 +179,7 @@ class Characteriser:
 
     def pulse_arc(self):
         """Both edges of the pulse on every rising CLK edge, with the supply energy split at the
-        pulse's middle, and the energy and charge of the CLK edges at the first load."""
+        pulse's middle, the energy of the CLK edges at the first load and their charge at the first load and slew."""
         cell, clock = self.cell, self.cell.clock
         rows, columns = len(SLEWS), len(self.loads)
         result = {name: table(rows, columns) for name in
@@ -206,9 +209,10 @@ class Characteriser:
                     result["energy_fall"][i][j] = (run.energy_between(middle, rising.stop), rising.stop - middle)
                     result["peak"][i][j] = top / self.vdd
                     if j == 0:
+                        falling_energy.append(run.energy(falling))
+                    if i == 0 and j == 0:
                         charges[True].append(run.charge(rising))
                         charges[False].append(run.charge(falling))
-                        falling_energy.append(run.energy(falling))
         return result, charges, falling_energy
 
     def clock_phases(self, load_netlist):

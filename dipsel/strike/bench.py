@@ -64,15 +64,17 @@ def plan(schematic, rings, states):
 
 
 def figures(plan, fixed, results, brackets):
-    """The bench's figures from the upsets of the fixed strikes (singles, pairs, adjacent pairs in turn)
-    and the results and brackets of every search."""
+    """The bench's figures from the outcomes of the fixed strikes (singles, pairs, adjacent pairs in turn)
+    and the results and brackets of every search. A copy that did not hold its state when struck (None)
+    counts against the cell: as an upset where the strike must hold and as a miss where it must upset."""
     singles = fixed[:len(plan.singles)]
     pairs = fixed[len(plan.singles):len(plan.singles) + len(plan.pairs)]
     adjacent = fixed[len(plan.singles) + len(plan.pairs):]
     return {
-        "single_upsets": sum(singles),
-        "pair_misses": sum(1 for upset in pairs if not upset),
-        "adjacent_pair_misses": sum(1 for (pair, _), upset in zip(plan.adjacent, adjacent) if upset != pair.sensitive),
+        "single_upsets": sum(1 for upset in singles if upset is not False),
+        "pair_misses": sum(1 for upset in pairs if upset is not True),
+        "adjacent_pair_misses": sum(1 for (pair, _), upset in zip(plan.adjacent, adjacent)
+                                    if upset is not pair.sensitive),
         "unbracketed": sum(1 for result, found in zip(results, brackets) if not bracketed(result, found)),
         "separation_needed_um": separation_needed(results[len(results) - plan.partners:]),
     }
@@ -92,8 +94,9 @@ def strike_cell(runner, plan, jobs):
     """Figures and table lines of one cell: the fixed strikes in one deck, the searches beside it."""
     copies = plan.singles + plan.pairs + [copy for _, copy in plan.adjacent]
 
+    # a copy that did not hold its state has no charge that it withstands
     def evaluate(name, trials):
-        return runner.run(name, [found.copy(charge) for found, charge in trials])
+        return [upset is not False for upset in runner.run(name, [found.copy(charge) for found, charge in trials])]
 
     pool = ThreadPoolExecutor(jobs)
     try:
@@ -102,7 +105,12 @@ def strike_cell(runner, plan, jobs):
         upsets = fixed.result()
     finally:
         pool.shutdown(cancel_futures=True)
-    return figures(plan, upsets, results, brackets), table(plan.searches, results, brackets)
+    lines = table(plan.searches, results, brackets)
+    unheld = sum(1 for upset in upsets if upset is None)
+    if unheld:
+        lines.append("")
+        lines.append("%d of the %d copies struck at 100 fC did not hold their state when struck." % (unheld, len(upsets)))
+    return figures(plan, upsets, results, brackets), lines
 
 
 def run(arguments, environment):

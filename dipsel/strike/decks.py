@@ -115,8 +115,9 @@ class Runner:
         return "\n".join(lines) + "\n", names
 
     def judge(self, name, copies, values):
-        """Whether each copy was upset. A strike that carried the wrong charge or a copy that did not
-        hold its state when struck fails the run."""
+        """Whether each copy was upset: True or False, or None where a storage node was already on the
+        wrong side of VDD/2 when struck, so that the copy did not hold the state it was set to. A strike
+        that carried the wrong charge fails the run."""
         half = self.vdd / 2
         upsets = []
         for index, copy in enumerate(copies):
@@ -125,15 +126,11 @@ class Runner:
                 if abs(carried / charge - 1) > CHARGE_TOLERANCE:
                     raise StrikeError("%s: the strike on %s of copy c%d carried %.4g fC, not %.4g fC"
                                       % (self.folder / name, node, index, carried / FC, charge / FC))
-            upset = False
-            for order, node in enumerate(self.nodes):
-                expected = copy.state.values[node]
-                held = values["c%d_n%d_held" % (index, order)]
-                if (held > half) != bool(expected):
-                    raise StrikeError("%s: %s of copy c%d (%s) is at %.3f V when struck, not at %d, so the state was "
-                                      "not set" % (self.folder / name, node, index, copy.state.label, held, expected))
-                upset |= (values["c%d_n%d_judged" % (index, order)] > half) != bool(expected)
-            upsets.append(upset)
+            held = all((values["c%d_n%d_held" % (index, order)] > half) == bool(copy.state.values[node])
+                       for order, node in enumerate(self.nodes))
+            upset = any((values["c%d_n%d_judged" % (index, order)] > half) != bool(copy.state.values[node])
+                        for order, node in enumerate(self.nodes))
+            upsets.append(upset if held else None)
         return upsets
 
     def run(self, name, copies):
