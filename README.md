@@ -8,7 +8,7 @@ DIPSEL is a library of radiation-aware pulsed latches and single-phase flip-flop
 |---|---|---|
 | dipsel__pgen_1 | pulse generator, drive 1 | drawn, LEF written, characterised at three corners |
 | dipsel__plat_1 | pulsed latch, transparent while PULSE is high | drawn, LEF written, characterised at three corners |
-| dipsel__dplat_1 | pulsed latch with DICE storage | not drawn yet |
+| dipsel__dplat_1 | pulsed latch with DICE storage, transparent while PULSE is high | drawn, LEF written, characterised at three corners, struck by the strike bench |
 | dipsel__tspcff_1 | true single-phase flip-flop | not drawn yet |
 | dipsel__dicedff_1 | single-phase master-slave flip-flop with DICE latches | not drawn yet |
 | dipsel__pgen_4, plat_2, tspcff_2, tspcrff_1 | core drives and reset variant | not drawn yet |
@@ -32,6 +32,18 @@ dipsel__pgen_1 delays CLK through three inverters to CLK_D_B and takes the NAND 
 | CLK | input | clock, one pulse per rising edge |
 | PULSE | output | pulse to the PULSE pins of pulsed latches |
 
+dipsel__dplat_1 stores in the DICE structure of Design and test of reliable and fault-tolerant CMOS systems, Chapter 4.4 (Figure 4.13). Nodes X0 and X2 hold D and X1 and X3 hold its inverse, and each node Xi is pulled up by a pfet gated from X(i-1) and pulled down by an nfet gated from X(i+1). While PULSE is high, four access nfets write X0 and X2 from D and X1 and X3 from D_B, which an inverter inside the cell makes. Q is driven from X1 by plat_1's output stage (pfet 0.95 um, nfet 0.61 um), so Q follows D. The other devices are 0.42 um nfets and 0.63 um pfets of minimum length. The cell is 26 sites wide, 32.531 um2, 2.17 times the area of dlxtp_1 (`make views` at 0f7b030).
+
+| Pin | Direction | Function |
+|---|---|---|
+| D | input | data |
+| PULSE | input | write enable, active high |
+| Q | output | stored data |
+
+The layout keeps the drains of every sensitive pair apart. Its ring devices form four groups, one for each pair of ring neighbours Xi and Xi+1, each with the pfet of Xi+1, the nfet of Xi and the access nfet of Xi. A group holds the p drain of Xi+1 and the n drain of Xi, which upset together only as a reverse pair, so every sensitive pair lies two groups apart: X0 with X2 and X1 with X3 in either diffusion, and the p drain of each node with the n drain of the neighbour whose pfet it gates. On the generator's shapes, with a script outside the repository, their smallest edge-to-edge distance in diffusion is 3.22 um (the p drain of X3 against the n drain of X0), against the 2.0 um that the separation check will ask. Each nfet's gate reaches the pfet of the next group through a poly bridge below the p row, which passes over the access nfet, whose gate stops at its contact in the lower contact row. X0 closes the ring on met1 across the cell, D and D_B run on the other met1 lanes, and PULSE on the lower contact row's lane. The output stage sits at the left end, gated from X1 through a poly bridge, and the D_B inverter at the right end.
+
+At 10 ps and 2.5 fF, PULSE to Q is 0.67 times dlxtp_1's GATE to Q at tt and 0.77 times at ss, its setup 0.80 and 0.95 times, and its PULSE pin has 2.2 times the capacitance, because it drives four access gates (doc/comparison_dplat_1.md, `make` at 48c07a7). D is 20.3 fF in the tt Liberty against 2.05 fF for dlxtp_1, because while PULSE is high the D driver writes X0 and X2 through their access nfets, where it charges the two nodes and meets their pull-downs until the ring turns. Its Q slews at 3.4 fF are 62.3 ps rising and 40.1 ps falling at tt against 54.1 and 30.5 ps for dlxtp_1, and 1778 and 739 ps against 1693 and 683 ps at 160 fF, because the output stage is narrower than the kit's, for the reasons given for plat_1. That miss stands in signoff/pending.
+
 ## Set-up
 
 Two commands:
@@ -45,7 +57,7 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 
 ## Layout
 
-Each cell is a short placement in dipsel/cells/: the device order in the p and n rows, the net of each diffusion strip, the gate contact row of each column and the li1 and met1 routes by slot and row. The generator in dipsel/layout/ turns it into geometry with gdsfactory. It places the columns at their smallest pitch, runs its own spacing checks at the relaxed values and opens the gap at each marker until none is left, or refuses the placement with the rule's name.
+Each cell is a short placement in dipsel/cells/: the device order in the p and n rows, the net of each diffusion strip, the gate contact row of each column and the li1 and met1 routes by slot and row. A column may hold a device in one row only, written `[-]` in the other row where the strips beside it end there and `[=]` where one strip passes it. Its gate stops at its own contact, so a poly bridge in the other half of the cell can pass over it. A placement also names the storage nodes of a DICE cell and a point on each, where they are labelled on li1 in the top cell, so that extraction and our checks know them by name. Those labels are not pins, and the LEF writer leaves them out. The generator in dipsel/layout/ turns it into geometry with gdsfactory. It places the columns at their smallest pitch, runs its own spacing checks at the relaxed values and opens the gap at each marker until none is left, or refuses the placement with the rule's name.
 
 The relaxed rules are in dipsel/tech/rules.toml. Each row gives the kit rule name, the kit minimum, its source (the KLayout deck sky130A_mr.drc or Magic's tech file) and the relaxed value, which is the kit minimum plus the margin of the locked signoff/dipsel.layout.toml (10%, at least 0.010 um, rounded up to 0.005 um). tests/test_rules.py reads both kit files and fails on a row whose value differs from its source. Every diffusion strip holds as many licons as fit at relaxed spacing, so the 0.63 um p strips carry two and the 0.42 um n strips one.
 
@@ -64,7 +76,7 @@ Both checks read the GDS through one reader, which refuses a file whose only top
 
 The gate prints relaxed_markers and contact_misses for each cell and the count of every rule with markers. A miss that cannot be fixed yet is listed in signoff/pending as `dipsel-own:layout:CELL/RULE = COUNT` and its reason, with RULE a rule of the table or `contacts`. The gate fails when the unlisted counts of a check, summed over every cell, pass its limit (max_markers or max_misses, both 0), on a count that differs from its row and on a row under which nothing fails. `make test` runs it before `signoff run`, and `make release` runs it with `--release`, which refuses every dipsel-own:layout row, before `signoff run --release`. No such row is listed now.
 
-Planted faults are patches in tests/faults/. lost_contact drops one licon of a p source strip after the generator has drawn every cut and tight_spacing lets li1 gaps close to 0.18 um. Both are [[fault]] entries in signoff/dipsel.toml whose command is the layout gate on signoff's patched copy, and each must print its figure there (`dipsel__plat_1 contact_misses 1`, `dipsel__plat_1 li.3 7`). tests/test_fault_copies.py applies each to a copy and shows that the kit's LVS match and DRC still pass with it.
+Planted faults are patches in tests/faults/. lost_contact drops one licon of plat_1's first p source strip after the generator has drawn every cut and tight_spacing lets li1 gaps close to 0.18 um. Both are [[fault]] entries in signoff/dipsel.toml whose command is the layout gate on signoff's patched copy, and each must print its figure there (`dipsel__plat_1 contact_misses 1`, `dipsel__plat_1 li.3 7`). tests/test_fault_copies.py applies each to a copy and shows that the kit's LVS match and DRC still pass with it.
 
 Layer numbers are read at import from the kit's KLayout layer properties (libs.tech/klayout/tech/sky130A.lyp). The cell frame (wells, implants, rails, areaid) is stated once in dipsel/layout/frame.py, and tests/test_frame.py compares its edges with the kit's tapvpwrvgnd_1 and dfxtp_1.
 
@@ -85,12 +97,12 @@ A pulsed latch is written as a latch. Its latch group has data_in D and enable P
 
 - Setup and hold are found by bisection over 10 steps. One transient holds four tests (setup and hold, each with D rising and falling), so the four searches run in lockstep. A test passes when Q is within 10% of VDD of its target from twice the clock-to-Q after the later of the clock edge and the data edge until the end of the test. In a latch's hold test Q already holds the old value, which must never move by half of VDD. A flop's hold test starts Q from the new value, so the old value must be captured. Each search first tries both ends of a window of the clock ramp plus the data ramp plus twice the clock-to-Q on either side, and a constraint outside it fails the run. Later grid points start from their neighbour's result with an eighth of that window, which widens once when it does not bracket.
 - The minimum pulse width is the shortest pulse that still writes both values, high pulses for a latch and high and low pulses for a flop. As in the kit's tables, a pulse reaches both rails, so it is never shorter than its full ramp (slew / 0.6). Where the cell still works at that shape, the table holds the ramp time.
-- Pin capacitance is the charge the driver gives over one edge divided by VDD, at the worst side state, and capacitance is the mean of rise and fall.
+- Pin capacitance is the charge the driver gives over one edge of the fastest slew (10 ps) divided by VDD, at the worst side state, and capacitance is the mean of rise and fall. Slower edges are left out, because on a pin that writes a storage node through an access device, such as D of dplat_1, the driver also carries the contention current while the node resists, which is no capacitance: over every slew D of dplat_1 came to 99.9 fF at tt, against 5.2 to 24.5 fF in signoff's arcs check (`signoff run` at 0f7b030).
 - Internal power follows the kit's split model. Energies are taken from VPWR and VPB. An output table leaves out half the load's C V² and the related pin's own energy for the edge that caused it. An input table holds the edges that leave Q alone, at the worst side state.
 - Leakage is found for every reachable static state. A transient sets each state, and its node voltages become the nodesets of one DC operating point at gmin = 1e-15, which counts the power of every source at VDD. That operating point runs in a batch ngspice of its own, because a second circuit loaded into the same libngspice session took 31 to 59 s against 13 s for the first, in runs on this machine at tt.
 - Any ngspice error, warning or fatal model message fails the run with the cell, corner and table point. The only message let through is BSIM4's "Eta0 is negative" note, which some kit bins print at ss. An output that has not settled at the end of its wait gets the wait doubled, at most twice.
 
-`make` at a2c522b ran the nine sessions (plat_1, dlxtp_1 and dfxtp_1 at three corners) in 315 s on this 8-core machine, 28 core-minutes in all. A session took 120 to 143 s for plat_1, 146 to 184 s for dlxtp_1 and 228 to 314 s for dfxtp_1, with 175 to 202 transients each, the slow corner the longest.
+`make` at a2c522b ran the nine sessions (plat_1, dlxtp_1 and dfxtp_1 at three corners) in 315 s on this 8-core machine, 28 core-minutes in all. A session took 120 to 143 s for plat_1, 146 to 184 s for dlxtp_1 and 228 to 314 s for dfxtp_1, with 175 to 202 transients each, the slow corner the longest. `make characterise` at 48c07a7 ran all fifteen sessions, pgen_1's and dplat_1's included, in 497 s, eight at once. dplat_1's took 161 to 182 s with 204 to 208 transients, about as long as dlxtp_1's.
 
 The same characteriser runs on sky130_fd_sc_hd__dlxtp_1 and dfxtp_1, from netlists that `signoff extract signoff/kitref.toml` writes from the kit's layout, into lib/kitref__CORNER.lib. `signoff run signoff/kitref.toml` holds those tables to the kit's own with its reference check, whose bound for extracted netlists is a median error of 10%. This is the independent check of the characteriser. It passes at tt with a median of 6.5%. At ss and ff the medians are 11.1% and 19.7%, with our tables faster than the kit's at ss and slower at ff, and signoff's own re-simulation of the kit's ss and ff tables on the same netlists shows the same bias, so those two corners carry no lib in signoff/kitref.toml and stand in signoff/pending with their figures. tests/test_second_simulation.py compares energy, leakage, pin capacitance, setup and hold of plat_1 with decks of its own, more tightly than signoff's re-simulation does. doc/comparison.md, written by dipsel/views/comparison.py, sets plat_1 beside dlxtp_1 at each corner. At tt (`make` at 2cc08d0) plat_1 is 1.25 times the area of dlxtp_1, its PULSE to Q delay is 0.72 times the GATE to Q delay of dlxtp_1 at 10 ps and 2.5 fF, its setup is 1.06 times, its enable pin has 2.24 times the capacitance and a write takes 0.73 times the energy. Its hold of -109 ps against -25 ps means that D may change up to 109 ps before the trailing edge of PULSE and still be held.
 
@@ -98,7 +110,7 @@ The same characteriser runs on sky130_fd_sc_hd__dlxtp_1 and dfxtp_1, from netlis
 
 ### Sizing
 
-pgen_1 is rated for four PULSE pins of the pulsed latch and 10 fF of wire. Until dplat_1 is drawn, the rated load is four extracted plat_1 PULSE pins, which Liberty counts as 17.2 fF, so the net is 27 fF. Its output stage is the drive-1 stage of plat_1, so into 30 fF PULSE rises in 347 ps at tt, 477 ps at ss and 311 ps at ff (20% to 80%, `make` at 8a6eff4). Three limits set the width.
+pgen_1 is rated for four PULSE pins of the pulsed latch and 10 fF of wire. Its rated load is still four extracted plat_1 PULSE pins, which Liberty counts as 17.2 fF, so the net is 27 fF. Its output stage is the drive-1 stage of plat_1, so into 30 fF PULSE rises in 347 ps at tt, 477 ps at ss and 311 ps at ff (20% to 80%, `make` at 8a6eff4). Three limits set the width.
 
 - At ss the pulse must be at least 1.5 times the slower write pulse of plat_1 and of a DICE latch. tests/cases/write_pulse_ss.sp drives both with straight ramps of pgen_1's edges at ss (432 ps rising, 192 ps falling) and finds the shortest pulse that writes both values: 400 ps for the extracted plat_1 and 380 ps for a schematic DICE latch of the dplat_1 plan with 0.42 um devices, in 10 ps steps. The pulse must therefore be 600 ps or more at ss.
 - The pulse must peak at 0.9 VPWR at every corner, also into its max_capacitance of 30 fF. This binds at ff, where the chain is fastest against the output edge, and it asks for about 0.39 ns at ff.
@@ -150,18 +162,50 @@ The pulse bench (dipsel/pulse/bench.py, [[bench]] pulse1) takes pgen_1 from the 
 | ss_100C_1v60 | 1.0111 | 1.2236 | 0 | 0 |
 | ff_n40C_1v95 | 0.97242 | 0.40925 | 0 | 0 |
 
-pulse_margin stays pending until dplat_1 is drawn, and with it the margin figure. It is one of the bench's rows, so signoff's logic item for pgen_1, which the bench stands in for, stays pending too. tests/test_pulse_second.py runs two decks of its own on the extracted netlist at tt: the pulse width against cell_fall less cell_rise at 0.04 ns and 10 fF, and the CLK charge and the supply energy of a rising and a falling CLK edge against the Liberty at 10 ps and 30 fF, each within 5%, which catches a factor of 2, a swapped edge and the load's C V² left in.
+pulse_margin stays pending until the pulse bench finds dplat_1's minimum write pulse, and with it the margin figure. It is one of the bench's rows, so signoff's logic item for pgen_1, which the bench stands in for, stays pending too. tests/test_pulse_second.py runs two decks of its own on the extracted netlist at tt: the pulse width against cell_fall less cell_rise at 0.04 ns and 10 fF, and the CLK charge and the supply energy of a rising and a falling CLK edge against the Liberty at 10 ps and 30 fF, each within 5%, which catches a factor of 2, a swapped edge and the load's C V² left in.
+
+## Critical charge
+
+The strike tool in dipsel/strike/ measures how much collected charge a storage node withstands. It writes ngspice decks around the flat subcircuit of a cell's extracted netlist, one copy of the cell for each strike, and adds the strike current inside a renamed copy of the subcircuit, so that storage nodes are reached by their schematic names. The current is the double exponential of Circuit design and modeling for soft errors, Equation (1), with tr = 5 ps and tf = 50 ps. A node that holds 1 is struck by a current to VGND and a node that holds 0 by a current from VPWR. Each strike is two EXP current sources of opposite sign behind a 0 V source, and ngspice integrates that source's current: a run fails when a strike carries a charge more than 1% from the one asked. A flat PWL source with a corner at the strike forces a time step there, and the steps are held under 2 ps.
+
+A pulsed latch is written with D held and PULSE high for 1 ns, struck 2 ns after PULSE falls, in the middle of a 4 ns holding phase, and judged 2 ns after the strike. Any storage node on the wrong side of VDD/2 is an upset. A copy whose nodes are not all at their stored values when struck did not hold its state, and it counts against the cell in every figure: as an upset where the strike must leave the cell alone and as a miss where it must upset it. Any ngspice error, fatal model message or convergence warning fails the run.
+
+Qcrit is bisected on the logarithm of the charge over 12 steps between 1 fC and 1000 fC, after both ends are tried. "above 1000 fC" and "at or below 1 fC" are results. A sweep of 17 charges spaced by 1.54 from 1 fC must bracket each result between its last holding and its first upsetting charge, and a result outside its bracket or a sweep that holds again after an upset counts as unbracketed. All searches of a cell advance together, one deck per bisection step, while the sweep's decks run beside them, so a corner takes 31 decks of one transient each.
+
+The [[bench]] strike_dplat runs the tool on dplat_1 once per corner with signoff's header and netlist. The storage nodes come from the placement, which labels them in the layout, and the gate connections from the CDL. A node A at 0 and its ring neighbour B at 1 upset together only where A gates B's pfet and B gates A's nfet, so those pairs are struck and must upset the cell, while the other adjacent pairs of opposite value are struck as a control and must not.
+
+| Figure | Meaning |
+|---|---|
+| single_upsets | strikes of 100 fC on one storage node, each node in both stored states, that upset the cell |
+| pair_misses | strikes of 100 fC on both nodes of a same-value pair (X0 with X2, X1 with X3), both states, that leave it unchanged |
+| adjacent_pair_misses | sensitive adjacent-pair strikes of 100 fC each that leave it unchanged, and control strikes that upset it |
+| unbracketed | Qcrit results, single-node and partner, outside their sweep bracket |
+| separation_needed_um | the largest D ln(100 fC / Q_p) with D = 0.5 um, where Q_p is the Qcrit of one node of a same-value pair while its partner is struck with 100 fC at the same time, in both orders and states, and 0 where Q_p is above 100 fC |
+
+`signoff run signoff/dipsel.toml` at 48c07a7 ran the bench on the extracted dplat_1 and printed these figures, the same as at 0f7b030. The five dplat rows passed at every corner.
+
+| Corner | single_upsets | pair_misses | adjacent_pair_misses | unbracketed | separation_needed_um | least Q_p (fC) |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0 | 0 | 0 | 0 | 1.501 | 4.968 |
+| ss_100C_1v60 | 0 | 0 | 0 | 0 | 1.608 | 4.010 |
+| ff_n40C_1v95 | 0 | 0 | 0 | 0 | 1.466 | 5.332 |
+
+Every single-node strike holds at 1000 fC, so each node's Qcrit is above 1000 fC at every corner, in both states. The partner Qcrit lies between 4.0 and 5.9 fC at ss and between 5.0 and 7.5 fC at tt, each inside its sweep bracket. The wiring of the layout carries the row. A run of the bench by hand on the CDL itself, before the layout was drawn and with no wiring capacitance, gave a least Q_p of 1.87 fC at ss, which needs 1.99 um.
+
+tests/test_strike_decks.py strikes a bare 10 fF node that starts at VPWR through the same deck writer and search. Its Qcrit is 9.025 fC at tt against C VDD / 2 = 9 fC, within the 2% that catches a factor of 2 and a reversed current. The tests also take a node that flips at 0.9 fC and one that holds at 1100 fC, unequal results in both orders, a strike whose charge is 2% off, a netlist without a storage node, a garbled ngspice output and a CDL whose ring is numbered the other way.
+
+The planted fault cut_cross_coupling ties the gate of X1's pfet to VPWR in the CDL and in the placement, which draws the tie as a met1 drop from the gate contact to the VPWR rail. X1 then reaches only VDD less an nfet threshold through its access device, and holds it on its own capacitance. signoff's faults check plants it and requires spec:dplat_single_node to fail. In `signoff run signoff/dipsel.toml` at 48c07a7 the bench counted 2 single-node upsets at tt and ff and 4 at ss, where 10 of the 20 copies struck at 100 fC did not hold their state, and the fault was caught.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| dipsel/ | Python package: tech (layer map, rule table, layout limits), layout (generator, frame), cells (placements), char (characteriser), views (LEF, Liberty, Verilog and comparison writers), checks (device bins, relaxed deck, contacts, layout gate), pulse (pulse bench) |
+| dipsel/ | Python package: tech (layer map, rule table, layout limits), layout (generator, frame), cells (placements), char (characteriser), views (LEF, Liberty, Verilog and comparison writers), checks (device bins, relaxed deck, contacts, layout gate), pulse (pulse bench), strike (strike tool and bench) |
 | cells/ | hand-written CDL, one file per cell |
 | lef/ | LEF written by dipsel/views/lef.py, committed |
 | lib/ | Liberty per corner, written by dipsel/views/liberty.py, committed (dipsel__CORNER.lib for our cells, kitref__CORNER.lib for the kit reference) |
 | verilog/ | Verilog models with specify blocks, written by dipsel/views/verilog.py, committed |
 | signoff/ | configurations (dipsel.toml, kitref.toml), locked specification copy and pending list |
-| doc/ | design review table, CI step times, comparison with the kit |
+| doc/ | design review table, CI step times, comparisons with the kit (comparison.md for plat_1 and pgen_1, comparison_dplat_1.md for dplat_1) |
 | reports/ | contact exceptions, written by dipsel/checks/contacts.py |
 | tests/ | pytest, with cases/ (our inputs), fixtures/ (taken from elsewhere) and faults/ |
