@@ -377,6 +377,6 @@ before the views were committed.
      - A copy whose nodes are not at their stored values when struck counts against the cell in
        every figure (an upset where the strike must hold, a miss where it must upset), and the
        bench prints how many copies did not hold their state.
-     - test_copies_that_did_not_hold_their_state_count_against_the_cell and
-       test_copy_not_at_its_state_when_struck_is_neither_upset_nor_held, and the faults check of
-       ``signoff run``
+     - test_fixed_strike_counts in tests/test_strike_search.py,
+       test_copy_not_at_its_state_when_struck_is_neither_upset_nor_held in
+       tests/test_strike_decks.py, and the faults check of ``signoff run``

@@ -2,7 +2,7 @@ import pytest
 
 from dipsel.cells import PLACEMENTS
 from dipsel.layout import frame, generator
-from dipsel.layout.generator import Cell, PlacementError, Stack, compact, li1, parse_row
+from dipsel.layout.generator import Cell, PlacementError, Stack, compact, li1, met1, parse_row
 
 PLAT_1 = PLACEMENTS["dipsel__plat_1"]
 
@@ -388,3 +388,12 @@ def test_bridge_drawn_the_same_from_either_end():
     backward = Cell(generator.Placement(**{**PLAT_1.__dict__, "bridges": tuple((last, first, row) for first, last, row
                                                                                    in PLAT_1.bridges)})).build()
     assert sorted(backward.shapes["poly"]) == sorted(forward.shapes["poly"])
+
+
+def test_gate_tied_to_a_rail_by_met1():
+    tied = access_pair(n="VGND [A] Y [VGND] Z [A] VGND", routes=[li1("Y", "s1.n s1.p"), met1("VGND", "*c1.MB c1.G")])
+    cell = compact(tied)
+    assert cell.markers() == []
+    drop = [box for net, box in cell.shapes["met1"] if net == "VGND" and box.left < round(cell.columns[1] / generator.DBU)
+            < box.right and box.height() > box.width()]
+    assert drop and min(box.bottom for box in drop) < 0 < max(box.top for box in drop)

@@ -110,7 +110,7 @@ def test_latch_copies_are_written_through_d(tmp_path):
 
     assert "vpulse pulse 0 pwl(0 0 1e-10 0 1.5e-10 1.6 1.15e-09 1.6 1.2e-09 0)" in lines
     assert "xc0 0 pulse 0 0 vpwr vpwr q_c0 dipsel__dplat_1_c0" in lines
-    assert "meas tran c0_n3_judged find v(xc0.x3) at=5.175e-09" in lines
+    assert "meas tran c0_n3_judged find v(xc0.x3) at=4.175e-09" in lines
     assert "vstrike0 x1 strike0_sense 0" in lines
 
 

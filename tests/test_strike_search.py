@@ -136,6 +136,10 @@ def fixed_plan():
     ([False, False, True, True, True, False, True], (0, 0, 0)),
     ([True, False, False, True, False, True, True], (1, 1, 2)),
     ([False, True, True, False, True, False, False], (1, 1, 1)),
+    # None is a copy that did not hold its state when struck, which counts against the cell
+    ([None, False, True, True, True, False, True], (1, 0, 0)),
+    ([False, False, None, True, True, False, True], (0, 1, 0)),
+    ([False, False, True, True, None, None, None], (0, 0, 3)),
 ])
 def test_fixed_strike_counts(fixed, expected):
     results = [Qcrit(HIGH, math.inf), Qcrit(3 * FC, 3.005 * FC), Qcrit(5 * FC, 5.01 * FC)]
@@ -146,20 +150,6 @@ def test_fixed_strike_counts(fixed, expected):
     assert (found["single_upsets"], found["pair_misses"], found["adjacent_pair_misses"]) == expected
     assert found["unbracketed"] == 0
     assert found["separation_needed_um"] == pytest.approx(0.5 * math.log(100 / 3.0025), rel=1e-4)
-
-
-@pytest.mark.parametrize("fixed, expected", [
-    ([None, False, True, True, True, False, True], (1, 0, 0)),
-    ([False, False, None, True, True, False, True], (0, 1, 0)),
-    ([False, False, True, True, None, None, None], (0, 0, 3)),
-])
-def test_copies_that_did_not_hold_their_state_count_against_the_cell(fixed, expected):
-    results = [Qcrit(HIGH, math.inf), Qcrit(3 * FC, 3.005 * FC), Qcrit(5 * FC, 5.01 * FC)]
-    brackets = [Bracket(SWEEP[-1], math.inf), Bracket(SWEEP[2], SWEEP[3]), Bracket(SWEEP[3], SWEEP[4])]
-
-    found = figures(fixed_plan(), fixed, results, brackets)
-
-    assert (found["single_upsets"], found["pair_misses"], found["adjacent_pair_misses"]) == expected
 
 
 def test_unbracketed_results_are_counted():

@@ -22,7 +22,9 @@ CHARGE_TOLERANCE = 0.01   # of the charge asked for
 SOURCE_END = 1.0          # s
 
 # RUNS
-STEP = 2 * PS             # transient step ceiling, under half the rise
+# The PWL corner puts a step at each strike's start and the truncation error control resolves the
+# 5 ps rise from there: at ss on dplat_1, 4 ps gave Qcrit within 0.2% of 2 ps in 31% less time.
+STEP = 4 * PS             # transient step ceiling
 JUDGE = 2 * NS            # after the strike
 SUPPLY_NETS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 

@@ -52,7 +52,7 @@ class PulsedLatch:
     lead: float = 0.1 * NS
     ramp: float = 0.05 * NS
     write: float = 1.0 * NS    # PULSE high, over twice the 380 ps a DICE latch needs at ss
-    hold: float = 4.0 * NS
+    hold: float = 2.0 * NS
 
     @property
     def fall(self):

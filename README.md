@@ -166,9 +166,9 @@ pulse_margin stays pending until the pulse bench finds dplat_1's minimum write p
 
 ## Critical charge
 
-The strike tool in dipsel/strike/ measures how much collected charge a storage node withstands. It writes ngspice decks around the flat subcircuit of a cell's extracted netlist, one copy of the cell for each strike, and adds the strike current inside a renamed copy of the subcircuit, so that storage nodes are reached by their schematic names. The current is the double exponential of Circuit design and modeling for soft errors, Equation (1), with tr = 5 ps and tf = 50 ps. A node that holds 1 is struck by a current to VGND and a node that holds 0 by a current from VPWR. Each strike is two EXP current sources of opposite sign behind a 0 V source, and ngspice integrates that source's current: a run fails when a strike carries a charge more than 1% from the one asked. A flat PWL source with a corner at the strike forces a time step there, and the steps are held under 2 ps.
+The strike tool in dipsel/strike/ measures how much collected charge a storage node withstands. It writes ngspice decks around the flat subcircuit of a cell's extracted netlist, one copy of the cell for each strike, and adds the strike current inside a renamed copy of the subcircuit, so that storage nodes are reached by their schematic names. The current is the double exponential of Circuit design and modeling for soft errors, Equation (1), with tr = 5 ps and tf = 50 ps. A node that holds 1 is struck by a current to VGND and a node that holds 0 by a current from VPWR. Each strike is two EXP current sources of opposite sign behind a 0 V source, and ngspice integrates that source's current: a run fails when a strike carries a charge more than 1% from the one asked. A flat PWL source with a corner at the strike forces a time step there, and the steps are held under 4 ps. In runs of the bench by hand on dplat_1 at ss (at 77e8ce8), a 4 ps ceiling gave every Qcrit within 0.2% of a 2 ps one in 31% less time, and every strike carried its charge within 0.04%. Shortening the holding phase from 4 ns to 2 ns changed no result and took another 18% off.
 
-A pulsed latch is written with D held and PULSE high for 1 ns, struck 2 ns after PULSE falls, in the middle of a 4 ns holding phase, and judged 2 ns after the strike. Any storage node on the wrong side of VDD/2 is an upset. A copy whose nodes are not all at their stored values when struck did not hold its state, and it counts against the cell in every figure: as an upset where the strike must leave the cell alone and as a miss where it must upset it. Any ngspice error, fatal model message or convergence warning fails the run.
+A pulsed latch is written with D held and PULSE high for 1 ns, struck 1 ns after PULSE falls, in the middle of a 2 ns holding phase, and judged 2 ns after the strike. Any storage node on the wrong side of VDD/2 is an upset. A copy whose nodes are not all at their stored values when struck did not hold its state, and it counts against the cell in every figure: as an upset where the strike must leave the cell alone and as a miss where it must upset it. Any ngspice error, fatal model message or convergence warning fails the run.
 
 Qcrit is bisected on the logarithm of the charge over 12 steps between 1 fC and 1000 fC, after both ends are tried. "above 1000 fC" and "at or below 1 fC" are results. A sweep of 17 charges spaced by 1.54 from 1 fC must bracket each result between its last holding and its first upsetting charge, and a result outside its bracket or a sweep that holds again after an upset counts as unbracketed. All searches of a cell advance together, one deck per bisection step, while the sweep's decks run beside them, so a corner takes 31 decks of one transient each.
 
