@@ -166,7 +166,7 @@ pulse_margin stays pending until the pulse bench finds dplat_1's minimum write p
 
 ## Critical charge
 
-The strike tool in dipsel/strike/ measures how much collected charge a storage node withstands. It writes ngspice decks around the flat subcircuit of a cell's extracted netlist, one copy of the cell for each strike, and adds the strike current inside a renamed copy of the subcircuit, so that storage nodes are reached by their schematic names. The current is the double exponential of Circuit design and modeling for soft errors, Equation (1), with tr = 5 ps and tf = 50 ps. A node that holds 1 is struck by a current to VGND and a node that holds 0 by a current from VPWR. Each strike is two EXP current sources of opposite sign behind a 0 V source, and ngspice integrates that source's current: a run fails when a strike carries a charge more than 1% from the one asked. A flat PWL source with a corner at the strike forces a time step there, and the steps are held under 4 ps. In runs of the bench by hand on dplat_1 at ss (at 77e8ce8), a 4 ps ceiling gave every Qcrit within 0.2% of a 2 ps one in 31% less time, and every strike carried its charge within 0.04%. Shortening the holding phase from 4 ns to 2 ns changed no result and took another 18% off.
+The strike tool in dipsel/strike/ measures how much collected charge a storage node withstands. It writes ngspice decks around the flat subcircuit of a cell's extracted netlist, one copy of the cell for each strike, and adds the strike current inside a renamed copy of the subcircuit, so that storage nodes are reached by their schematic names. The current is the double exponential of Circuit design and modeling for soft errors, Equation (1), with tr = 5 ps and tf = 50 ps. A node that holds 1 is struck by a current to VGND and a node that holds 0 by a current from VPWR. Each strike is two EXP current sources of opposite sign behind a 0 V source, and ngspice integrates that source's current: a run fails when a strike carries a charge more than 1% from the one asked. A flat PWL source with a corner at the strike forces a time step there, and the steps are held under 4 ps. In runs of the bench outside CI on dplat_1 at ss (at 77e8ce8), a 4 ps ceiling gave every Qcrit within 0.2% of a 2 ps one in 31% less time, and every strike carried its charge within 0.04%. Shortening the holding phase from 4 ns to 2 ns changed no result and took another 18% off.
 
 A pulsed latch is written with D held and PULSE high for 1 ns, struck 1 ns after PULSE falls, in the middle of a 2 ns holding phase, and judged 2 ns after the strike. Any storage node on the wrong side of VDD/2 is an upset. A copy whose nodes are not all at their stored values when struck did not hold its state, and it counts against the cell in every figure: as an upset where the strike must leave the cell alone and as a miss where it must upset it. Any ngspice error, fatal model message or convergence warning fails the run.
 
@@ -182,19 +182,19 @@ The [[bench]] strike_dplat runs the tool on dplat_1 once per corner with signoff
 | unbracketed | Qcrit results, single-node and partner, outside their sweep bracket |
 | separation_needed_um | the largest D ln(100 fC / Q_p) with D = 0.5 um, where Q_p is the Qcrit of one node of a same-value pair while its partner is struck with 100 fC at the same time, in both orders and states, and 0 where Q_p is above 100 fC |
 
-`signoff run signoff/dipsel.toml` at 48c07a7 ran the bench on the extracted dplat_1 and printed these figures, the same as at 0f7b030. The five dplat rows passed at every corner.
+`signoff run signoff/dipsel.toml` at 47bbd29 ran the bench on the extracted dplat_1 and printed these figures. The five dplat rows passed at every corner.
 
 | Corner | single_upsets | pair_misses | adjacent_pair_misses | unbracketed | separation_needed_um | least Q_p (fC) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0 | 0 | 0 | 0 | 1.501 | 4.968 |
+| tt_025C_1v80 | 0 | 0 | 0 | 0 | 1.502 | 4.959 |
 | ss_100C_1v60 | 0 | 0 | 0 | 0 | 1.608 | 4.010 |
-| ff_n40C_1v95 | 0 | 0 | 0 | 0 | 1.466 | 5.332 |
+| ff_n40C_1v95 | 0 | 0 | 0 | 0 | 1.467 | 5.323 |
 
-Every single-node strike holds at 1000 fC, so each node's Qcrit is above 1000 fC at every corner, in both states. The partner Qcrit lies between 4.0 and 5.9 fC at ss and between 5.0 and 7.5 fC at tt, each inside its sweep bracket. The wiring of the layout carries the row. A run of the bench by hand on the CDL itself, before the layout was drawn and with no wiring capacitance, gave a least Q_p of 1.87 fC at ss, which needs 1.99 um.
+Every single-node strike holds at 1000 fC, so each node's Qcrit is above 1000 fC at every corner, in both states. The partner Qcrit lies between 4.0 and 5.9 fC at ss and between 5.0 and 7.6 fC at tt, each inside its sweep bracket. The wiring of the layout carries the row. A run of the bench outside CI on the CDL itself, before the layout was drawn and with no wiring capacitance, gave a least Q_p of 1.87 fC at ss, which needs 1.99 um.
 
 tests/test_strike_decks.py strikes a bare 10 fF node that starts at VPWR through the same deck writer and search. Its Qcrit is 9.025 fC at tt against C VDD / 2 = 9 fC, within the 2% that catches a factor of 2 and a reversed current. The tests also take a node that flips at 0.9 fC and one that holds at 1100 fC, unequal results in both orders, a strike whose charge is 2% off, a netlist without a storage node, a garbled ngspice output and a CDL whose ring is numbered the other way.
 
-The planted fault cut_cross_coupling ties the gate of X1's pfet to VPWR in the CDL and in the placement, which draws the tie as a met1 drop from the gate contact to the VPWR rail. X1 then reaches only VDD less an nfet threshold through its access device, and holds it on its own capacitance. signoff's faults check plants it and requires spec:dplat_single_node to fail. In `signoff run signoff/dipsel.toml` at 48c07a7 the bench counted 2 single-node upsets at tt and ff and 4 at ss, where 10 of the 20 copies struck at 100 fC did not hold their state, and the fault was caught.
+The planted fault cut_cross_coupling ties the gate of X1's pfet to VPWR in the CDL and in the placement, which draws the tie as a met1 drop from the gate contact to the VPWR rail. X1 then reaches only VDD less an nfet threshold through its access device, and holds it on its own capacitance. signoff's faults check plants it and requires spec:dplat_single_node to fail. In `signoff run signoff/dipsel.toml` at 47bbd29 the bench counted 2 single-node upsets at tt and ff and 4 at ss, where 10 of the 20 copies struck at 100 fC did not hold their state, and the fault was caught.
 
 ## Layout of the repository
 

@@ -80,3 +80,20 @@ The three pgen_1 sessions took 175, 184 and 187 s, 9.1 core-minutes, most of it 
 | total | 811 |
 
 Against the 774 s at 93bc7d7 above, pytest took 57 s more and the dipsel signoff run 23 s less. The 2-core run was not repeated.
+
+## With dplat_1 and the strike bench
+
+`bash .ci/run` at 77e8ce8, on a clean clone with an empty HOME on this 8-core machine, passed in 1310 s, 499 s more than at c4c8d27.
+
+| Step | Seconds |
+|---|---|
+| apt packages (make, patch) | 4 |
+| venv from requirements.txt | 116 |
+| layouts and LEF | 22 |
+| characterisation, 5 cells by 3 corners, 8 sessions at once | 455 |
+| pytest, with the strike tests | 299 |
+| `signoff run signoff/dipsel.toml`, with the strike bench at three corners and the cut_cross_coupling fault | 376 |
+| `signoff run signoff/kitref.toml` | 16 |
+| total | 1310 |
+
+The fifteen sessions came to 46.5 core-minutes, of which dplat_1's three took 148 to 173 s, 7.9 core-minutes. The strike bench ran 31 decks a corner, each one ngspice process. Summed over the decks, from each deck's start to the end of its output, its three corners took 20.3 minutes and its three corners under the cut_cross_coupling fault 12.9 minutes. Nine to twelve ngspice processes shared the eight cores then, so these sums hold waiting time as well. On a quiet machine one corner took 3.2 core-minutes (a run of the bench outside CI, on the CDL before the layout was drawn). The strike decks at 47bbd29 have a 2 ns holding phase and a 4 ps step ceiling, which took 52 s at ss against 91 s for these decks in runs outside CI with four at once. In `signoff run signoff/dipsel.toml` at 47bbd29, which took 237 s against 376 s, the same sums came to 11.8 minutes for the three corners and 6.5 minutes under the fault. The 2-core run was not repeated. By the session times above, characterisation alone would take about 23 minutes on two cores.
