@@ -351,8 +351,7 @@ class Cell:
 
     def neighbour(self, row, index, step):
         """The device column that the strip in slot index reaches in direction step (-1 left, +1 right), or None
-        where the strip ends there. A strip passes a column without a device in its row when the same net lies
-        on both sides of that column."""
+        where the strip ends there. A strip passes a column that the row marks as passed (THROUGH)."""
         slots = self.n_slots if row == "n" else self.p_slots
         slot = slots[index]
         if len(slot) != 1:
@@ -464,11 +463,12 @@ class Cell:
                 side = "L" if step > 0 else "R"
                 ends.append(edge + step * (END + self.extra("s%d%s" % (slot, side))))
             else:
-                # the strip ends beside a column without a device in this row, past its contact
+                # the strip ends beside a column without a device in this row, past its contact and by END
                 contact = self.slot_x("s%d" % slot, routed=False)
-                ends.append(contact + step * licon_end if step > 0 else min(edge - END, contact - licon_end))
-        if ends[1] < self.columns[index] + self.half(index) + END:
-            ends[1] = round(self.columns[index] + self.half(index) + END, 3)
+                if step > 0:
+                    ends.append(max(edge + END, contact + licon_end))
+                else:
+                    ends.append(min(edge - END, contact - licon_end))
         return round(ends[0], 3), round(ends[1], 3)
 
     def draw_diffusion(self, row, slots):

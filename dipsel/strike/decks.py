@@ -4,7 +4,7 @@ from pathlib import Path
 
 from dipsel.char.benches import OPTIONS
 from dipsel.char.ngspice import run_deck
-from dipsel.pulse.bench import instance
+from dipsel.pulse.bench import SUPPLY_NETS, instance
 from dipsel.strike.circuit import StrikeError, port
 from dipsel.strike.states import State
 
@@ -26,7 +26,6 @@ SOURCE_END = 1.0          # s
 # 5 ps rise from there: at ss on dplat_1, 4 ps gave Qcrit within 0.2% of 2 ps in 31% less time.
 STEP = 4 * PS             # transient step ceiling
 JUDGE = 2 * NS            # after the strike
-SUPPLY_NETS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 
 
 @dataclass(frozen=True)
