@@ -24,6 +24,7 @@ VERILOG := $(foreach cell,$(CELLS),build/verilog/$(cell).v)
 all: check characterise
 	cp build/lef/*.lef lef/
 	cp build/reports/contacts.md reports/contacts.md
+	cp build/reports/separation.md reports/separation.md
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 	$(PYTHON) -m dipsel.views.comparison $(foreach corner,$(CORNERS),--pair lib/dipsel__$(corner).lib lib/kitref__$(corner).lib) \
@@ -43,7 +44,7 @@ build/views.done: $(VENV)/installed $(CELLS_SOURCES)
 	touch $@
 
 # LAYOUT GATE
-# Relaxed rules and contacts of every cell against the layout limits and the dipsel-own:layout rows.
+# Relaxed rules, contacts and node separation of every cell against the layout limits and the dipsel-own:layout rows.
 check: views
 	$(PYTHON) -m dipsel.checks.layout --gds build/gds --out build/reports
 
@@ -70,7 +71,7 @@ characterise: views extract
 libraries: $(LIBS) $(VERILOG)
 
 # A pulse generator's minimum CLK phases are found at its rated load of extracted latches.
-RATED_LOAD_dipsel__pgen_1 := build/extracted/dipsel__plat_1.spice
+RATED_LOAD_dipsel__pgen_1 := build/extracted/dipsel__dplat_1.spice
 
 define CHARACTERISE
 build/char/$(1)/$(2).json: build/extracted/$(2).spice $(RATED_LOAD_$(2)) $(CHAR_SOURCES)

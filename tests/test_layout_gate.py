@@ -12,8 +12,8 @@ from tests.layout_cases import read_case, write_case
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
-LIMITS = {"relaxed": 0, "contacts": 0}
-RULES = ("ct.4", "li.3", layout.CONTACTS)
+LIMITS = {"relaxed": 0, "contacts": 0, "separation": 0}
+RULES = ("ct.4", "li.3", layout.CONTACTS, layout.SEPARATION)
 
 
 def rows(*entries):
@@ -78,6 +78,13 @@ def test_a_limit_above_zero_counts_over_every_cell(order):
     assert judge(counts(("cell_a", "ct.4", 1)), one, {}) == []
     problems = judge(counts(*[("cell_a", "ct.4", 1), ("cell_b", "li.3", 1)][::order]), one, {})
     assert [text.split(":")[0] for text in problems] == ["cell_a/ct.4", "cell_b/li.3"]
+
+
+def test_separation_misses_are_held_to_their_own_limit():
+    found = counts(("cell_a", layout.SEPARATION, 1))
+    assert judge(found, dict(LIMITS, relaxed=1, contacts=1), {}) == [
+        "cell_a/separation: 1 found and not listed in the pending list"]
+    assert judge(found, dict(LIMITS, separation=1), {}) == []
 
 
 def test_listed_misses_do_not_use_up_the_limit():
@@ -174,4 +181,4 @@ def test_library_gds_folder_writes_deck_and_reports_to_build_reports(tmp_path, m
     assert status == 0, capsys.readouterr()
     assert sorted(path.name for path in (tmp_path / "build").iterdir()) == ["gds", "reports"]
     assert sorted(path.name for path in (tmp_path / "build" / "reports").iterdir()) == [
-        "contacts.md", "relaxed.drc", "relaxed.txt"]
+        "contacts.md", "relaxed.drc", "relaxed.txt", "separation.md"]

@@ -17,13 +17,14 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 SCHEMATIC = ROOT / "cells" / "dipsel__pgen_1.cdl"
 LOAD_NETLIST = ROOT / "build" / "extracted" / "dipsel__plat_1.spice"
+RATED_NETLIST = ROOT / "build" / "extracted" / "dipsel__dplat_1.spice"
 LIBERTY = CASES / "pulse_tt.lib"
 
 NS = 1e-9
 PS = 1e-12
 VDD = 1.8
 FULL = 0.6 * NS
-FIGURES = ("peak_fraction", "width_ns", "phase_misses", "arc_misses")
+FIGURES = ("peak_fraction", "width_ns", "phase_misses", "arc_misses", "margin")
 
 
 def pulse_wave(up, down, peak=VDD, stop=4 * NS):
@@ -154,11 +155,15 @@ def test_every_run_disagreeing_gives_four_misses():
     assert count_misses([(True, False), (False, True), (True, False), (False, True)]) == 4
 
 
-def test_no_full_pulse_fails():
+def test_without_a_full_pulse_every_phase_that_must_keep_it_misses():
     waves, cases = phase_waves(dict(ALL_AS_ASKED, full=0))
 
-    with pytest.raises(MeasureError, match="long CLK phases"):
-        judge_phases(waves, cases, VDD)
+    pulses, judged = judge_phases(waves, cases, VDD)
+
+    assert pulses["full"].width is None
+    assert judged == {"high_keep": (True, False), "high_cut": (False, False),
+                      "low_keep": (True, False), "low_cut": (False, False)}
+    assert count_misses(judged.values()) == 2
 
 
 def middles(wave):
@@ -194,6 +199,21 @@ def test_arc_just_inside_and_outside_five_percent(share, found):
 @pytest.mark.parametrize("difference, found", [(1.99, False), (2.01, True), (-1.99, False), (-2.01, True)])
 def test_arc_floor_of_two_picoseconds(difference, found):
     assert arc_miss((20 + difference) * PS, 20 * PS) is found
+
+
+@pytest.mark.parametrize("share, missing", [
+    (0.49, ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]),
+    (0.79, ["rise_transition", "fall_transition"]),
+    (0.81, []),
+])
+def test_a_pulse_under_the_measured_level_has_no_such_edge_and_misses(share, missing):
+    time, pulse = pulse_wave(1 * NS, 1.2 * NS, share * VDD)
+    clock = numpy.clip(VDD / 2 + VDD / (20 * PS) * (time - 0.9 * NS), 0, VDD)
+
+    values = bench.arc_values(time, clock, pulse, VDD, 0.5 * NS, time[-1])
+
+    assert [name for name, value in values.items() if value is None] == missing
+    assert all(arc_miss(values[name], 100 * PS) for name in missing)
 
 
 # LIBERTY
@@ -316,10 +336,10 @@ def environment(tmp_path, **changes):
     return {name: value for name, value in values.items() if value is not None}
 
 
-def command(tmp_path, *options, changes=None, load_netlist=LOAD_NETLIST, timeout=300):
+def command(tmp_path, *options, changes=None, load_netlists=(RATED_NETLIST, LOAD_NETLIST), timeout=300):
     arguments = [sys.executable, "-m", "dipsel.pulse.bench", "--liberty", str(LIBERTY)]
-    if load_netlist:
-        arguments += ["--load-netlist", str(load_netlist)]
+    for path in load_netlists:
+        arguments += ["--load-netlist", str(path)]
     arguments += options
     return subprocess.run(arguments, cwd=ROOT, env=environment(tmp_path, **(changes or {})), text=True,
                           capture_output=True, timeout=timeout)
@@ -335,7 +355,9 @@ def printed(stdout):
     ({"SIGNOFF_VDD": "1v8"}, (), "SIGNOFF_VDD is '1v8'"),
     ({"SIGNOFF_NETLIST": str(CASES / "pulse_absent.spice")}, (), "pulse_absent.spice, which does not exist"),
     ({"SIGNOFF_NETLIST": str(LOAD_NETLIST)}, ("--load-netlist", str(SCHEMATIC)), "holds no subcircuit dipsel__pgen_1"),
-    ({}, ("--load-cell", "dipsel__dplat_1"), "subcircuit dipsel__dplat_1 is in none of"),
+    ({}, ("--load-cell", "dipsel__tspcff_1"), "subcircuit dipsel__tspcff_1 is in none of"),
+    ({}, ("--latch", "dipsel__pgen_1"), "dipsel__pgen_1 in %s has no port D" % SCHEMATIC),
+    ({}, ("--latch", "dipsel__tspcff_1"), "no characterisation entry for cell dipsel__tspcff_1"),
     ({}, ("--liberty", str(CASES / "pulse_absent.lib")), "pulse_absent.lib does not exist"),
     ({}, ("--arc-slew", "0.05"), "no value at slew 0.05 ns"),
 ])
@@ -350,7 +372,7 @@ def test_bench_fails_before_ngspice(tmp_path, changes, options, message):
 
 
 def test_missing_load_netlist_fails(tmp_path):
-    done = command(tmp_path, "--load-netlist", str(CASES / "pulse_absent.spice"), load_netlist=None, timeout=60)
+    done = command(tmp_path, "--load-netlist", str(CASES / "pulse_absent.spice"), load_netlists=(), timeout=60)
 
     assert done.returncode == 1, done.stderr
     assert "pulse_absent.spice does not exist" in done.stderr
@@ -381,4 +403,5 @@ def test_end_to_end_at_tt_on_the_schematic(tmp_path):
     assert 0.8 < figures["peak_fraction"] <= 1.05
     assert figures["phase_misses"] in range(13) and figures["arc_misses"] in range(5)
     assert sorted(path.name for path in (tmp_path / "work").iterdir()) == [
-        "arc", "slew_0.01ns", "slew_0.5ns", "slew_1.5ns"]
+        "arc", "slew_0.01ns", "slew_0.5ns", "slew_1.5ns", "write"]
+    assert 1.0 < figures["margin"] < 10

@@ -55,8 +55,10 @@ CELLS = {cell.name: cell for cell in (
 
 # RATED LOAD OF A PULSE GENERATOR
 # The minimum CLK phases are found with these latches and the wire on PULSE. Each latch has its data
-# pin at VGND and RATED_OUTPUT on its output.
-RATED_LOAD_CELL = "dipsel__plat_1"
+# pin at VGND and RATED_OUTPUT on its output. The write margin is taken against every latch kind in
+# RATED_LATCHES, and the slowest binds.
+RATED_LOAD_CELL = "dipsel__dplat_1"
+RATED_LATCHES = ("dipsel__plat_1", "dipsel__dplat_1")
 RATED_LOAD_COUNT = 4
 RATED_WIRE = 0.01       # pF, lumped at PULSE
 RATED_OUTPUT = 0.001    # pF

@@ -5,12 +5,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from dipsel.cells import PLACEMENTS
-from dipsel.checks import contacts, relaxed
+from dipsel.checks import contacts, relaxed, separation
 from dipsel.tech.limits import LAYOUT_LIMITS, LayoutLimitsError, limit
 
 PREFIX = "dipsel-own:layout:"
 ROW = re.compile(r"^dipsel-own:layout:(?P<cell>[^/\s]+)/(?P<rule>\S+)\s*=\s*(?P<count>\d+)(?:\s+(?P<reason>\S.*))?$")
 CONTACTS = "contacts"             # the rule name under which a cell's contact misses are listed
+SEPARATION = "separation"         # and the rule name of its node separation misses
 
 
 class GateError(RuntimeError):
@@ -51,14 +52,14 @@ def read_rows(path):
 
 # JUDGEMENT
 def kind(rule):
-    return "contacts" if rule == CONTACTS else "relaxed"
+    return rule if rule in (CONTACTS, SEPARATION) else "relaxed"
 
 
 def judge(counts, limits, rows, release=False):
     """Problems of a set of figures against the pending rows.
 
-    counts maps (cell, rule) to the count found, limits maps each check (relaxed, contacts) to the most
-    it may give over every cell unlisted, and rows are the pending rows. An empty list passes the gate.
+    counts maps (cell, rule) to the count found, limits maps each check (relaxed, contacts, separation) to the
+    most it may give over every cell unlisted, and rows are the pending rows. An empty list passes the gate.
     """
     unlisted = {}
     for (cell, rule), count in counts.items():
@@ -87,8 +88,9 @@ def judge(counts, limits, rows, release=False):
 
 
 # CHECKS
-def measure(cells, gds, out):
-    """Counts per (cell, rule), with every relaxed rule of the table and the contact misses of each cell."""
+def measure(cells, gds, out, limits=None):
+    """Counts per (cell, rule), with every relaxed rule of the table and the contact and separation misses of
+    each cell."""
     out = Path(out)
     found = relaxed.run(gds, cells, out / "relaxed.drc")
     relaxed.write_markers(out / "relaxed.txt", found)
@@ -100,6 +102,12 @@ def measure(cells, gds, out):
     contacts.write_report(out / "contacts.md", gds, cells, misses, exceptions)
     for cell in cells:
         counts[(cell, CONTACTS)] = sum(1 for miss in misses if miss.cell == cell)
+
+    min_um = limit("separation", "min_um", limits)
+    rows = separation.check(gds, cells, min_um)
+    separation.write_report(out / "separation.md", gds, cells, rows, min_um)
+    for cell in cells:
+        counts[(cell, SEPARATION)] = separation.misses(rows, cell)
     return counts
 
 
@@ -107,11 +115,12 @@ def figures(cells, counts):
     """The lines that make check prints: each cell's totals, then every rule that has markers."""
     lines = []
     for cell in cells:
-        markers = sum(count for (name, rule), count in counts.items() if name == cell and rule != CONTACTS)
+        markers = sum(count for (name, rule), count in counts.items() if name == cell and kind(rule) == "relaxed")
         lines.append("%s relaxed_markers %d" % (cell, markers))
         lines.append("%s contact_misses %d" % (cell, counts[(cell, CONTACTS)]))
+        lines.append("%s separation_misses %d" % (cell, counts[(cell, SEPARATION)]))
         lines += ["%s %s %d" % (cell, rule, count) for (name, rule), count in sorted(counts.items())
-                  if name == cell and rule != CONTACTS and count]
+                  if name == cell and kind(rule) == "relaxed" and count]
     return lines
 
 
@@ -120,7 +129,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dipsel.checks.layout")
     parser.add_argument("cells", nargs="*", help="cells to check (default: every placement)")
     parser.add_argument("--gds", default=str(relaxed.LIBRARY_GDS))
-    parser.add_argument("--out", help="folder for the deck, relaxed.txt and contacts.md "
+    parser.add_argument("--out", help="folder for the deck, relaxed.txt, contacts.md and separation.md "
                                       "(default with the default --gds: build/reports)")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--limits", default=str(LAYOUT_LIMITS))
@@ -135,19 +144,22 @@ def main(argv=None):
 
     try:
         limits = {"relaxed": limit("relaxed", "max_markers", args.limits),
-                  "contacts": limit("contacts", "max_misses", args.limits)}
+                  "contacts": limit("contacts", "max_misses", args.limits),
+                  "separation": limit("separation", "max_misses", args.limits)}
         rows = read_rows(args.pending)
         if args.cells:
             rows = {key: row for key, row in rows.items() if key[0] in cells}
-        counts = measure(cells, args.gds, out)
-    except (GateError, LayoutLimitsError, relaxed.RelaxedCheckError, contacts.ContactCheckError) as error:
+        counts = measure(cells, args.gds, out, args.limits)
+    except (GateError, LayoutLimitsError, relaxed.RelaxedCheckError, contacts.ContactCheckError,
+            separation.SeparationError) as error:
         print("layout gate: %s" % error, file=sys.stderr)
         return 1
 
     for line in figures(cells, counts):
         print(line)
-    print("relaxed_markers = %d" % sum(count for (cell, rule), count in counts.items() if rule != CONTACTS))
+    print("relaxed_markers = %d" % sum(count for (cell, rule), count in counts.items() if kind(rule) == "relaxed"))
     print("contact_misses = %d" % sum(count for (cell, rule), count in counts.items() if rule == CONTACTS))
+    print("separation_misses = %d" % sum(count for (cell, rule), count in counts.items() if rule == SEPARATION))
     problems = judge(counts, limits, rows, args.release)
     for problem in problems:
         print("layout gate: %s" % problem)

@@ -9,10 +9,14 @@ from pathlib import Path
 import numpy
 
 from dipsel.char.benches import OPTIONS
-from dipsel.char.cells import RATED_LOAD_CELL, RATED_LOAD_COUNT, RATED_OUTPUT, RATED_WIRE
+from dipsel.char.cells import RATED_LATCHES, RATED_LOAD_CELL, RATED_LOAD_COUNT, RATED_OUTPUT, RATED_WIRE
+from dipsel.char.cells import CellError
 from dipsel.char.cells import cell as clocked_cell
-from dipsel.char.ngspice import SimulationError, run_deck
-from dipsel.char.waves import MeasureError, Wave, crossing, delay, ramp_time, transition, window
+from dipsel.char.ngspice import Session, SimulationError, run_deck
+from dipsel.char.waves import (DELAY_LEVEL, SLEW_UPPER, MeasureError, Wave, crossing, delay, peak, ramp_time,
+                               transition, window)
+from dipsel.pulse import margin
+from dipsel.pulse.margin import Latch, MarginError, WriteBench
 from dipsel.views import libparse
 from dipsel.views.libparse import LibertyParseError
 
@@ -302,15 +306,20 @@ def least(values):
 
 
 def arc_miss(simulated, table):
-    return abs(simulated - table) > max(ARC_SHARE * abs(table), ARC_FLOOR)
+    return simulated is None or abs(simulated - table) > max(ARC_SHARE * abs(table), ARC_FLOOR)
 
 
 def arc_values(time, clock, pulse, vdd, start, stop):
+    """Both delays and slews of the pulse. A pulse that never reaches 50% (delays) or 80% (slews) of VPWR
+    has no such edge, which is given as None."""
+    top = peak(time, pulse, start, stop)
+    timed = top >= DELAY_LEVEL * vdd
+    sloped = top >= SLEW_UPPER * vdd
     return {
-        "cell_rise": delay(time, clock, pulse, vdd, True, True, start, stop),
-        "cell_fall": delay(time, clock, pulse, vdd, True, False, start, stop),
-        "rise_transition": transition(time, pulse, vdd, True, start, stop),
-        "fall_transition": transition(time, pulse, vdd, False, start, stop),
+        "cell_rise": delay(time, clock, pulse, vdd, True, True, start, stop) if timed else None,
+        "cell_fall": delay(time, clock, pulse, vdd, True, False, start, stop) if timed else None,
+        "rise_transition": transition(time, pulse, vdd, True, start, stop) if sloped else None,
+        "fall_transition": transition(time, pulse, vdd, False, start, stop) if sloped else None,
     }
 
 
@@ -452,9 +461,8 @@ def judge_phases(waves, cases, vdd):
     pulses = {case.name: measure_pulse(time, waves["v(pulse_%s)" % case.name], vdd, case.start, case.stop)
               for case in cases}
     full = pulses["full"]
-    if full.width is None:
-        raise MeasureError("PULSE did not reach 50%% of VPWR with long CLK phases (peak %.4g V)" % full.peak)
-    judgements = {name: (name.endswith("_keep"), kept(pulse, full.width, vdd))
+    # without a full pulse no phase keeps one, so each phase that must keep it is a miss
+    judgements = {name: (name.endswith("_keep"), full.width is not None and kept(pulse, full.width, vdd))
                   for name, pulse in pulses.items() if name != "full"}
     return pulses, judgements
 
@@ -478,9 +486,16 @@ def run(arguments, environment):
     if cell is None:
         raise BenchError("%s holds no subcircuit %s" % (setting.netlist, arguments.cell))
     require_ports(cell, ["CLK", "PULSE"] + list(SUPPLY_NETS))
-    load_cell = find_subcircuit(arguments.load_cell, [setting.netlist] + arguments.load_netlist)
+    sources = [setting.netlist] + arguments.load_netlist
+    load_cell = find_subcircuit(arguments.load_cell, sources)
     require_ports(load_cell, [arguments.load_pin.upper()] + list(SUPPLY_NETS))
     rated = RatedLoad(load_cell, arguments.load_pin, arguments.load_count, arguments.wire * FF)
+    latches = []
+    for name in arguments.latch or RATED_LATCHES:
+        pin = clocked_cell(name).clock
+        latch = Latch(find_subcircuit(name, sources), pin)
+        require_ports(latch.subcircuit, [latch.pin.upper(), "D", "Q"] + list(SUPPLY_NETS))
+        latches.append(latch)
     print("pulse bench: %s from %s, %d x %s from %s and %g fF of wire" % (
         cell.name, cell.source, rated.count, load_cell.name, load_cell.source, arguments.wire), file=sys.stderr)
 
@@ -499,10 +514,11 @@ def run(arguments, environment):
         waves = {name: future.result() for name, future in futures.items()}
 
     # PHASES
-    widths, peaks, judgements = {}, {}, []
+    widths, peaks, judgements, shapes = {}, {}, [], {}
     for name, (slew, cases) in phase_runs.items():
         pulses, judged = judge_phases(waves[name], cases, setting.vdd)
-        widths[slew], peaks[slew] = pulses["full"].width, pulses["full"].peak / setting.vdd
+        widths[slew], peaks[slew] = pulses["full"].width or 0.0, pulses["full"].peak / setting.vdd
+        shapes[slew] = (waves[name], cases[0], pulses["full"])
         judgements += judged.values()
         results = [case.about + " " + describe(pulses[case.name]) for case in cases]
         results[1:] = ["%s, %s" % (text, "kept" if judged[case.name][1] else "cut")
@@ -515,20 +531,46 @@ def run(arguments, environment):
                            arc.stop)
     misses = [name for name in simulated if arc_miss(simulated[name], liberty.arcs[name])]
     print("pulse bench: at %g ns and %g pF, %s" % (arguments.arc_slew, arguments.arc_load, ", ".join(
-        "%s %.2f ps (Liberty %.2f ps)" % (name, simulated[name] / 1e-12, liberty.arcs[name] / 1e-12)
-        for name in simulated)), file=sys.stderr)
+        "%s %s (Liberty %.2f ps)" % (name, "no edge" if simulated[name] is None else "%.2f ps" % (
+            simulated[name] / 1e-12), liberty.arcs[name] / 1e-12) for name in simulated)), file=sys.stderr)
 
-    return {
+    # WRITE MARGIN
+    # The narrowest full pulse over the CLK slews is copied with its own edges. A pulse that never reaches
+    # 50% of VPWR has no width, so its margin is 0 and no write is searched.
+    figures = {
         "peak_fraction": least(peaks)[1],
         "width_ns": least(widths)[1] / NS,
         "phase_misses": count_misses(judgements),
         "arc_misses": len(misses),
+        "margin": 0.0,
     }
+    run, full, pulse = shapes[least(widths)[0]]
+    if pulse.width is None:
+        print("pulse bench: PULSE never reaches 50%% of VPWR at rated load (peak %.3f V), so the margin is 0"
+              % pulse.peak, file=sys.stderr)
+        return figures
+    shape = margin.measure_shape(run["time"], run["v(pulse_full)"], setting.vdd, full.start, full.stop, pulse)
+    print("pulse bench: narrowest pulse at rated load %.4f ns, rising %.1f ps and falling %.1f ps (20%% to 80%%), "
+          "peak %.3f V" % (shape.width / NS, shape.rise / 1e-12, shape.fall / 1e-12, shape.peak), file=sys.stderr)
+    title = "Write pulses at %s (%s, %g V, %g C)" % (setting.corner, setting.process, setting.vdd,
+                                                   setting.temperature)
+    # ngspice's BSIM4 parameter check writes bsim4v5.out into the working folder, so work in a run folder
+    folder = (setting.folder / "write").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    os.chdir(folder)
+    writes_bench = WriteBench(Session(), title, setting.header, latches, setting.vdd, SUPPLY_NETS, OUTPUT_LOAD,
+                              instance)
+    writes = margin.minimum_writes(writes_bench, shape)
+    print("pulse bench: shortest writing pulse of that shape, %s, in %d runs" % (", ".join(
+        "%s writing %d %.4f ns" % (name, value, width / NS) for (name, value), width in writes.items()),
+        writes_bench.runs), file=sys.stderr)
+    figures["margin"] = margin.margin(shape, writes)
+    return figures
 
 
 def main(argv=None, environment=None):
     parser = argparse.ArgumentParser(prog="python -m dipsel.pulse.bench",
-                                     description="Pulse width, peak, CLK phases and arcs of a pulse generator.")
+                                     description="Pulse width, peak, CLK phases, arcs and write margin of a pulse generator.")
     parser.add_argument("--cell", default="dipsel__pgen_1", help="pulse generator, from SIGNOFF_NETLIST only")
     # the characteriser's rated load, so that the bench judges its phases at the same load
     parser.add_argument("--load-cell", default=RATED_LOAD_CELL)
@@ -536,19 +578,23 @@ def main(argv=None, environment=None):
     parser.add_argument("--load-count", type=int, default=RATED_LOAD_COUNT)
     parser.add_argument("--wire", type=float, default=round(RATED_WIRE * PF / FF, 6), help="fF on PULSE beside the load cells")
     parser.add_argument("--load-netlist", action="append", default=[],
-                        help="netlist read for a load cell that SIGNOFF_NETLIST lacks (repeatable)")
+                        help="netlist read for a load cell or latch that SIGNOFF_NETLIST lacks (repeatable)")
+    parser.add_argument("--latch", action="append",
+                        help="latch whose shortest writing pulse the margin is taken against (repeatable, "
+                             "default %s)" % " ".join(RATED_LATCHES))
     parser.add_argument("--liberty", help="default lib/dipsel__$SIGNOFF_CORNER.lib")
     parser.add_argument("--arc-slew", type=float, default=0.04, help="ns, a slew of the arc tables")
     parser.add_argument("--arc-load", type=float, default=0.01, help="pF, a load of the arc tables")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
-    parser.add_argument("--ngspice", default="ngspice")
+    parser.add_argument("--ngspice", default="ngspice", help="batch program for the pulse runs; the write "
+                                                               "search runs in libngspice")
     arguments = parser.parse_args(argv)
     if arguments.load_count < 1 or arguments.jobs < 1 or arguments.wire < 0:
         parser.error("--load-count and --jobs must be at least 1 and --wire not negative")
 
     try:
         figures = run(arguments, os.environ if environment is None else environment)
-    except (BenchError, LibertyParseError, MeasureError, SimulationError) as error:
+    except (BenchError, CellError, LibertyParseError, MarginError, MeasureError, SimulationError) as error:
         print("pulse bench failed: %s" % error, file=sys.stderr)
         return 1
     for name, value in figures.items():
