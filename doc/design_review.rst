@@ -53,7 +53,8 @@ First review
      - The strike bench measures the partner Qcrit (Q_p) with the first node struck at
        100 fC and prints the separation D ln(100 fC / Q_p), which must not exceed 2.0 um.
      - dplat_partner under ``signoff run`` at 0f7b030, which printed 1.50, 1.61 and 1.47 um at
-       tt, ss and ff. Pending: dice_partner
+       tt, ss and ff, and the separation check in ``make check`` (reports/separation.md, least
+       same-value distance 3.705 um at 7a30338). Pending: dice_partner
    * - R5
      - major
      - At ss, slow edges into 21 fF turn a 225 ps pulse into a triangle peaking near 79% of
@@ -61,9 +62,10 @@ First review
      - The minimum write pulse is found with pulses whose edges match the measured ones, and
        the pulse peak must reach 0.9 VPWR. The kit comparison quotes pulsed-latch setup, hold
        and clock-to-Q from CLK.
-     - pulse bench (dipsel/pulse/bench.py, tests/test_pulse_bench.py) and pulse_swing under
-       ``signoff run``. Pending: pulse_margin until dplat_1 is drawn, the pgen_4 rows, and the
-       comparison from CLK
+     - pulse bench (dipsel/pulse/bench.py and margin.py, tests/test_pulse_bench.py and
+       tests/test_pulse_margin.py with its second deck), pulse_margin and pulse_swing under
+       ``signoff run`` at 95ea034 (margin 2.08, 2.08 and 1.65 at tt, ss and ff) and the fault
+       short_chain. Pending: the pgen_4 rows and the comparison from CLK
    * - R6
      - major
      - Under signoff's last-resort bench, the CLK to PULSE arcs are never compared with
@@ -156,8 +158,9 @@ schematic netlist, because the cells involved are not drawn yet. The decks are i
      - Each adjacent pair, the p drain of a node at 0 with the n drain of its successor at 1,
        joins the pair, partner and separation checks in both stored states (narrowed by R14). The separation
        check measures across diffusion types, so such drains sit 2.0 um apart in any direction.
-     - dplat_adjacent_pair under ``signoff run`` at 0f7b030. Pending: dice_adjacent_pair and the
-       separation check
+     - dplat_adjacent_pair under ``signoff run`` at 0f7b030, and the separation check in
+       ``make check`` with the fault adjacent_pair under ``signoff run`` at 95ea034. Pending:
+       dice_adjacent_pair
    * - S2
      - major
      - The pulse generator has no minimum CLK high or low time. On a schematic pgen_1 at ss
@@ -206,8 +209,10 @@ rows and settled the ct.4 conflict at the rails.
      - The pairs come from the CDL's gate connections. Those pairs are struck and measured,
        and the reverse pairs are struck as a control that must not upset.
      - tests/test_strike_circuit.py (pairs of dplat_1's CDL and of strike_reversed.cdl, whose
-       ring is numbered the other way) and dplat_adjacent_pair under ``signoff run`` at 0f7b030.
-       Pending: the separation check and dice_adjacent_pair
+       ring is numbered the other way), dplat_adjacent_pair under ``signoff run`` at 0f7b030,
+       and the separation check, which takes the same pairs (test_sensitive_direction_is_measured
+       and test_reverse_direction_is_not_measured in tests/test_separation.py). Pending:
+       dice_adjacent_pair
    * - R15
      - major
      - signoff reads only rows of its configuration's name, so ``signoff run --release`` can
@@ -380,3 +385,49 @@ before the views were committed.
      - test_fixed_strike_counts in tests/test_strike_search.py,
        test_copy_not_at_its_state_when_struck_is_neither_upset_nor_held in
        tests/test_strike_decks.py, and the faults check of ``signoff run``
+
+Probes of the separation check and the pulse margin
+===================================================
+
+These cases came up while the separation check, the write-margin search and their planted faults
+were built. Each was fixed before the views were committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 35 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - major
+     - With two of pgen_1's three chain stages removed (short_chain), PULSE peaks at 0.48 to
+       0.60 V into the rated load and never reaches VPWR/2. The pulse bench stopped with an error
+       on the missing full pulse, and signoff counts an error as no catch, so a generator that
+       gives no pulse failed no spec row by its figure.
+     - A pulse that never reaches VPWR/2 has no width, and its margin is 0. Every phase that
+       must keep the full pulse is then a miss, and an arc edge that never reaches the level it
+       is measured at (50% for delays, 80% for slews) is a miss.
+     - test_without_a_full_pulse_every_phase_that_must_keep_it_misses and
+       test_a_pulse_under_the_measured_level_has_no_such_edge_and_misses in
+       tests/test_pulse_bench.py, and short_chain under ``signoff run``
+   * - M2
+     - minor
+     - The write search runs in libngspice inside the bench, whose BSIM4 parameter check writes
+       bsim4v5.out into the working folder. Under signoff that is the project root, so a run
+       left an untracked file in the tree.
+     - The search works in the bench's own run folder, as the characteriser does.
+     - test_end_to_end_at_tt_on_the_schematic in tests/test_pulse_bench.py, which finds the
+       write folder, and a clean ``git status`` after ``signoff run`` at 95ea034
+   * - M3
+     - minor
+     - pgen_1's minimum CLK phases were found with four plat_1 as the rated load, while the plan
+       rates it for four dplat_1. Run into dplat_1 at ff, the Liberty's minimum high phase at
+       1.5 ns CLK slew (0.278 ns, found on plat_1) gave a pulse peaking at 1.725 V, under 0.9 of
+       1.95 V, so the bench counted one phase miss.
+     - The rated load of the characteriser and of the bench is dplat_1, and the margin is taken
+       against plat_1 and dplat_1, the slower write binding.
+     - pulse_clock_phases and pulse_margin under ``signoff run``
+

@@ -67,16 +67,31 @@ The li1 rail and the met1 rail keep the kit's shapes, because the mirrored row b
 
 ## Layout gate
 
-`make check` is our own gate on the geometry rules, which signoff does not judge. It runs two checks on every cell and reads its limits from signoff/dipsel.layout.toml, a locked copy like the limits file.
+`make check` is our own gate on the geometry rules, which signoff does not judge. It runs three checks on every cell and reads its limits from signoff/dipsel.layout.toml, a locked copy like the limits file.
 
 - The relaxed deck, written by dipsel/checks/relaxed.py from the rule table into build/reports/relaxed.drc, runs every row at its relaxed value, rails and tabs included. Each marker goes to build/reports/relaxed.txt with rule and place. A spacing between two layers also marks shapes that overlap, such as a diffusion licon on a gate, which KLayout's separation check does not see.
 - The contact check (dipsel/checks/contacts.py) takes each overlap of two connected layers that holds fewer cuts than least_cuts. It first asks whether the drawn cut is legal, and a cut that breaks a relaxed rule where it stands is a miss. It then lets both layers grow around the cut, as far as one more cut, its spacing and its widest enclosure reach, up to the relaxed spacing to shapes of other nets on the same layer, to the other layers that the table's rules name (poly.4, licon.14, difftap.9 and the implant and well enclosures) and to the cell outline less half the layer's spacing. A diffusion that forms a device grows only along its channel, because its width across is the device's. A second cut must keep every relaxed spacing of its own kind (licon.2, licon.4, licon.11, licon.14, licon.9+psd.5a, ct.2), licon.9 inside npc, and ct.2 to the kit's rail mcons of the rows above and below. Where one then fits, the overlap is a miss. Where none fits, it is an exception in reports/contacts.md, which names what blocks the second cut: the device width, or the layer, net and place of each blocking shape.
 
-Both checks read the GDS through one reader, which refuses a file whose only top cell is not the named cell, because shapes in a second top cell or in a parent would be checked by neither. Both refuse a cell that draws tap or via, for which the rule table has no relaxed values yet, and the relaxed check refuses a cell without diff, poly or li1. The gate writes its deck and reports into build/reports when it checks build/gds, and into the folder given by `--out` for any other GDS folder, which it refuses without one.
+- The separation check (dipsel/checks/separation.py) measures the drains of every DICE latch. KLayout's netlist extraction of the flattened layout joins source and drain diffusion (diff less poly), poly, licon, li1, mcon and met1, and each storage node is found at its label in the top cell. The nodes come from the placement and must be nets of the CDL, and the pairs come from the CDL's gate connections. The same-value pairs X0 with X2 and X1 with X3 are measured p diffusion against p diffusion and n against n. An adjacent pair of opposite value is measured only where the node at 0 gates the pfet of the node at 1 and that node gates the nfet of the node at 0, in either stored state, and then the p diffusion of the node at 0 against the n diffusion of the node at 1. Each distance is the least edge-to-edge distance between the two diffusions, and it must be at least min_um (2.0 um). A node without a label, without diffusion of the measured type, or on the same net as another node stops the check. reports/separation.md holds every pair with its distance and is one of the rebuilt views.
 
-The gate prints relaxed_markers and contact_misses for each cell and the count of every rule with markers. A miss that cannot be fixed yet is listed in signoff/pending as `dipsel-own:layout:CELL/RULE = COUNT` and its reason, with RULE a rule of the table or `contacts`. The gate fails when the unlisted counts of a check, summed over every cell, pass its limit (max_markers or max_misses, both 0), on a count that differs from its row and on a row under which nothing fails. `make test` runs it before `signoff run`, and `make release` runs it with `--release`, which refuses every dipsel-own:layout row, before `signoff run --release`. No such row is listed now.
+The relaxed and contact checks read the GDS through one reader, which refuses a file whose only top cell is not the named cell, because shapes in a second top cell or in a parent would be checked by neither. Both refuse a cell that draws tap or via, for which the rule table has no relaxed values yet, and the relaxed check refuses a cell without diff, poly or li1. The gate writes its deck and reports into build/reports when it checks build/gds, and into the folder given by `--out` for any other GDS folder, which it refuses without one.
 
-Planted faults are patches in tests/faults/. lost_contact drops one licon of plat_1's first p source strip after the generator has drawn every cut and tight_spacing lets li1 gaps close to 0.18 um. Both are [[fault]] entries in signoff/dipsel.toml whose command is the layout gate on signoff's patched copy, and each must print its figure there (`dipsel__plat_1 contact_misses 1`, `dipsel__plat_1 li.3 7`). tests/test_fault_copies.py applies each to a copy and shows that the kit's LVS match and DRC still pass with it.
+The gate prints relaxed_markers, contact_misses and separation_misses for each cell and the count of every rule with markers. A miss that cannot be fixed yet is listed in signoff/pending as `dipsel-own:layout:CELL/RULE = COUNT` and its reason, with RULE a rule of the table, `contacts` or `separation`. The gate fails when the unlisted counts of a check, summed over every cell, pass its limit (max_markers or max_misses, all 0), on a count that differs from its row and on a row under which nothing fails. `make test` runs it before `signoff run`, and `make release` runs it with `--release`, which refuses every dipsel-own:layout row, before `signoff run --release`. No such row is listed now.
+
+Planted faults are patches in tests/faults/. lost_contact drops one licon of plat_1's first p source strip after the generator has drawn every cut and tight_spacing lets li1 gaps close to 0.18 um. Both are [[fault]] entries in signoff/dipsel.toml whose command is the layout gate on signoff's patched copy, and each must print its figure there (`dipsel__plat_1 contact_misses 1`, `dipsel__plat_1 li.3 7`). tests/test_fault_copies.py applies each to a copy and shows that the kit's LVS match and DRC still pass with it. adjacent_pair moves the access device that writes X2 in dplat_1 beside X0's, where the two share D's strip. The circuit is unchanged, but X2's n diffusion then lies 1.070 um from X0's, and its [[fault]] runs the separation check, which must print `dipsel__dplat_1 separation_misses 1`. It did under `signoff run` at 95ea034.
+
+The separation check gave these distances for dplat_1 (`make check` at 7a30338, reports/separation.md). The closest pair is the sensitive adjacent pair X3 and X0, at 3.220 um. tests/test_separation.py works out the n to n distance of X0 and X2, 3.705 um, from the generator's column positions and gate lengths and compares it with the check's within 1 nm.
+
+| Pair | Nodes | Diffusions | Distance (um) |
+|---|---|---|---|
+| same value | X0, X2 | p, p | 4.135 |
+| same value | X0, X2 | n, n | 3.705 |
+| same value | X1, X3 | p, p | 3.970 |
+| same value | X1, X3 | n, n | 3.705 |
+| adjacent | X0 at 0, X1 at 1 | p, n | 3.381 |
+| adjacent | X1 at 0, X2 at 1 | p, n | 4.771 |
+| adjacent | X2 at 0, X3 at 1 | p, n | 4.766 |
+| adjacent | X3 at 0, X0 at 1 | p, n | 3.220 |
 
 Layer numbers are read at import from the kit's KLayout layer properties (libs.tech/klayout/tech/sky130A.lyp). The cell frame (wells, implants, rails, areaid) is stated once in dipsel/layout/frame.py, and tests/test_frame.py compares its edges with the kit's tapvpwrvgnd_1 and dfxtp_1.
 
@@ -110,9 +125,9 @@ The same characteriser runs on sky130_fd_sc_hd__dlxtp_1 and dfxtp_1, from netlis
 
 ### Sizing
 
-pgen_1 is rated for four PULSE pins of the pulsed latch and 10 fF of wire. Its rated load is still four extracted plat_1 PULSE pins, which Liberty counts as 17.2 fF, so the net is 27 fF. Its output stage is the drive-1 stage of plat_1, so into 30 fF PULSE rises in 347 ps at tt, 477 ps at ss and 311 ps at ff (20% to 80%, `make` at 8a6eff4). Three limits set the width.
+pgen_1 is rated for four PULSE pins of the pulsed latch and 10 fF of wire. Its rated load is four extracted dplat_1 PULSE pins, which Liberty counts as 17.6 fF, so the net is 27.6 fF. Its output stage is the drive-1 stage of plat_1, so into 30 fF PULSE rises in 347 ps at tt, 477 ps at ss and 311 ps at ff (20% to 80%, `make` at 8a6eff4). Three limits set the width.
 
-- At ss the pulse must be at least 1.5 times the slower write pulse of plat_1 and of a DICE latch. tests/cases/write_pulse_ss.sp drives both with straight ramps of pgen_1's edges at ss (432 ps rising, 192 ps falling) and finds the shortest pulse that writes both values: 400 ps for the extracted plat_1 and 380 ps for a schematic DICE latch of the dplat_1 plan with 0.42 um devices, in 10 ps steps. The pulse must therefore be 600 ps or more at ss.
+- The pulse must be at least 1.5 times the slower write pulse of plat_1 and dplat_1. Before dplat_1 was drawn, tests/cases/write_pulse_ss.sp drove both latch kinds with straight ramps of pgen_1's edges at ss (432 ps rising, 192 ps falling) and found the shortest pulse that writes both values: 400 ps for the extracted plat_1 and 380 ps for a schematic DICE latch of the dplat_1 plan with 0.42 um devices, in 10 ps steps. The pulse bench now measures the margin on the extracted dplat_1 (see Sign-off), whose write of a 1 needs 595 ps at ss, and the margin binds at ff.
 - The pulse must peak at 0.9 VPWR at every corner, also into its max_capacitance of 30 fF. This binds at ff, where the chain is fastest against the output edge, and it asks for about 0.39 ns at ff.
 - The tt pulse should be short, because the hold of every pulsed latch from CLK is about the pulse width. It is 0.72 ns, far over the 0.25 ns that the comparison aims at, because a drive-1 pulse into this load needs its width to reach 0.9 VPWR. In the sizing runs below, a 0.32 ns pulse at tt peaked at 0.85 VPWR.
 
@@ -131,21 +146,23 @@ PULSE has no function, because no Boolean function describes a pulse, and two ar
 |---|---|---|---|
 | CLK to PULSE rise delay, 10 ps CLK slew, 30 fF (ps) | 319.5 | 475.0 | 267.4 |
 | Pulse width into 30 fF (ps) | 712.9 | 1208.4 | 396.0 |
-| Pulse width into the rated load (ps) | 724.0 | 1223.5 | 409.3 |
-| Pulse peak into the rated load (VPWR) | 1.005 | 1.011 | 0.972 |
+| Pulse width into the rated load (ps) | 733.3 | 1236.4 | 416.1 |
+| Pulse peak into the rated load (VPWR) | 0.997 | 1.007 | 0.947 |
 | Lowest peak over the tables (VPWR) | 0.989 | 1.003 | 0.917 |
 | Minimum CLK high phase, 10 ps CLK slew (ps) | 858.5 | 1411.2 | 558.7 |
-| Minimum CLK low phase, 10 ps CLK slew (ps) | 525.9 | 821.0 | 362.0 |
+| Minimum CLK low phase, 10 ps CLK slew (ps) | 525.9 | 825.7 | 362.0 |
 | CLK capacitance (fF) | 3.99 | 3.94 | 4.04 |
 | Energy per clock, less the load's C V² (fJ) | 82.07 | 65.99 | 86.91 |
 
-The figures come from `make` at 2cc08d0, which ran the three pgen_1 sessions in 253 to 285 s each with 67 transients, while twelve sessions shared the eight cores. doc/comparison.md holds them beside plat_1.
+The figures come from `make` at 2cc08d0, except the rated-load rows and the minimum phases, which `make characterise` at 7a30338 remade into four dplat_1; only the ss low phase moved there, from 821.0 ps. The three pgen_1 sessions of 7a30338 took 280 to 330 s each with 67 transients, while fifteen sessions shared the eight cores. doc/comparison.md holds them beside plat_1.
 
 ### Sign-off
 
 signoff cannot judge pgen_1 with its logic and arcs checks, because PULSE is 0 in every static state. On a trial configuration the logic check found no second level of PULSE in any input sequence, with or without vectors, and the arcs check found no input sequence that shows a delay. pgen_1 therefore takes signoff's last-resort bench: its [[cell]] names the pulse bench, whose rows pulse_swing, pulse_clock_phases and pulse_arcs stand in for logic and arcs. This is the one exception in the library, and it leaves pgen_1's pin capacitance, leakage and energy without signoff's re-simulation.
 
-The pulse bench (dipsel/pulse/bench.py, [[bench]] pulse1) takes pgen_1 from the netlist that signoff hands it and the rated load's latches from `signoff extract`, since a bench's netlist holds only its own cell. The latches and the wire are lumped at the PULSE node, because a C-only extraction has no wire resistance, so the far pin is that node.
+The pulse bench (dipsel/pulse/bench.py, [[bench]] pulse1) takes pgen_1 from the netlist that signoff hands it and the latches from `signoff extract`, since a bench's netlist holds only its own cell. The rated load is four dplat_1 and 10 fF. The latches and the wire are lumped at the PULSE node, because a C-only extraction has no wire resistance, so the far pin is that node.
+
+The write margin copies the narrowest pulse into the rated load: its 50% width and its 20% to 80% rise and fall. dipsel/pulse/margin.py then drives one copy of plat_1 and of dplat_1 for each written value with straight ramps of those two edges, in one libngspice session with signoff's header. Each copy first stores the old value through a fast 1 ns pulse, D moves, and the tested pulse must leave Q within 10% of VDD of the new value from 1.0 ns to 1.5 ns after its fall has ended. The four shortest widths are bisected together over 12 steps between 5 ps and twice the pulse width (at least 1 ns), so a corner takes 14 transients, and a pulse narrower than its ramps is a triangle that still crosses VPWR/2 at its width. margin is the pulse width over the longest of the four. A pulse that never reaches VPWR/2 has no width, so its margin is 0, every phase that must keep it is a miss and each arc edge that never reaches its level is a miss.
 
 | Figure | Meaning |
 |---|---|
@@ -153,16 +170,23 @@ The pulse bench (dipsel/pulse/bench.py, [[bench]] pulse1) takes pgen_1 from the 
 | width_ns | 50% width of that pulse, least over the same slews |
 | phase_misses | runs at each slew that disagree: the Liberty's minimum high and low phases must keep the pulse (95% of its width, 0.9 VPWR), and 0.7 times them must cut it |
 | arc_misses | cell_rise, cell_fall, rise_transition and fall_transition at 0.04 ns and 10 fF that differ from ngspice by more than 5% or 2 ps |
+| margin | width of the narrowest pulse over the shortest pulse of its shape that writes both values into plat_1 and dplat_1 |
 
-`signoff run signoff/dipsel.toml` on 2cc08d0, with the views that `make` wrote from it, printed these figures, and pulse_swing, pulse_clock_phases and pulse_arcs passed at every corner.
+`signoff run signoff/dipsel.toml` at 95ea034, with the views that `make` wrote from 7a30338, printed these figures. pulse_margin, pulse_swing, pulse_clock_phases and pulse_arcs passed at every corner, and with them signoff's logic item for pgen_1.
 
-| Corner | peak_fraction | width_ns | phase_misses | arc_misses |
-|---|---|---|---|---|
-| tt_025C_1v80 | 1.0046 | 0.72396 | 0 | 0 |
-| ss_100C_1v60 | 1.0111 | 1.2236 | 0 | 0 |
-| ff_n40C_1v95 | 0.97242 | 0.40925 | 0 | 0 |
+| Corner | peak_fraction | width_ns | phase_misses | arc_misses | margin |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.99712 | 0.73325 | 0 | 0 | 2.0799 |
+| ss_100C_1v60 | 1.0069 | 1.2364 | 0 | 0 | 2.0786 |
+| ff_n40C_1v95 | 0.94705 | 0.41611 | 0 | 0 | 1.6476 |
 
-pulse_margin stays pending until the pulse bench finds dplat_1's minimum write pulse, and with it the margin figure. It is one of the bench's rows, so signoff's logic item for pgen_1, which the bench stands in for, stays pending too. tests/test_pulse_second.py runs two decks of its own on the extracted netlist at tt: the pulse width against cell_fall less cell_rise at 0.04 ns and 10 fF, and the CLK charge and the supply energy of a rising and a falling CLK edge against the Liberty at 10 ps and 30 fF, each within 5%, which catches a factor of 2, a swapped edge and the load's C V² left in.
+| Corner | Pulse rise, fall (ps) | plat_1 writing 1, 0 (ps) | dplat_1 writing 1, 0 (ps) |
+|---|---|---|---|
+| tt_025C_1v80 | 320.9, 137.4 | 221.9, 220.5 | 352.5, 231.2 |
+| ss_100C_1v60 | 445.2, 210.1 | 409.3, 379.8 | 594.9, 403.9 |
+| ff_n40C_1v95 | 292.3, 98.9 | 136.4, 142.0 | 252.5, 156.1 |
+
+dplat_1 writing a 1 binds at every corner. tests/test_pulse_margin.py repeats the search at ss with the edges above and runs a second deck of its own (tests/cases/second_write.sp), which drives each latch with a trapezoid source 3% under and 3% over each width found: every copy must fail under and write over, and with the rise and fall swapped the same widths no longer split that way. The planted fault short_chain removes the first and third inverters of pgen_1's chain in the CDL and the placement, so CLK_D_B comes from CLK through the long stage alone. PULSE then peaks at 0.48 to 0.60 V into the rated load, and under `signoff run` at 95ea034 spec:pulse_margin failed with a margin of 0 at every corner, which caught the fault. tests/test_pulse_second.py runs two decks of its own on the extracted netlist at tt: the pulse width against cell_fall less cell_rise at 0.04 ns and 10 fF, and the CLK charge and the supply energy of a rising and a falling CLK edge against the Liberty at 10 ps and 30 fF, each within 5%, which catches a factor of 2, a swapped edge and the load's C V² left in.
 
 ## Critical charge
 
@@ -200,12 +224,12 @@ The planted fault cut_cross_coupling ties the gate of X1's pfet to VPWR in the C
 
 | Folder | Contents |
 |---|---|
-| dipsel/ | Python package: tech (layer map, rule table, layout limits), layout (generator, frame), cells (placements), char (characteriser), views (LEF, Liberty, Verilog and comparison writers), checks (device bins, relaxed deck, contacts, layout gate), pulse (pulse bench), strike (strike tool and bench) |
+| dipsel/ | Python package: tech (layer map, rule table, layout limits), layout (generator, frame), cells (placements), char (characteriser), views (LEF, Liberty, Verilog and comparison writers), checks (device bins, relaxed deck, contacts, node separation, layout gate), pulse (pulse bench and write margin), strike (strike tool and bench) |
 | cells/ | hand-written CDL, one file per cell |
 | lef/ | LEF written by dipsel/views/lef.py, committed |
 | lib/ | Liberty per corner, written by dipsel/views/liberty.py, committed (dipsel__CORNER.lib for our cells, kitref__CORNER.lib for the kit reference) |
 | verilog/ | Verilog models with specify blocks, written by dipsel/views/verilog.py, committed |
 | signoff/ | configurations (dipsel.toml, kitref.toml), locked specification copy and pending list |
 | doc/ | design review table, CI step times, comparisons with the kit (comparison.md for plat_1 and pgen_1, comparison_dplat_1.md for dplat_1) |
-| reports/ | contact exceptions, written by dipsel/checks/contacts.py |
+| reports/ | contact exceptions and node separation distances, written by dipsel/checks/contacts.py and separation.py |
 | tests/ | pytest, with cases/ (our inputs), fixtures/ (taken from elsewhere) and faults/ |
