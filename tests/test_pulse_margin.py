@@ -126,6 +126,85 @@ def test_no_write_fails():
         binding({})
 
 
+# JUDGEMENT OF A RUN
+
+class FakeSession:
+    """Stands in for libngspice: each transient gives Q of every copy the wave that shape_q makes from
+    the copy's written value and its check window."""
+
+    def __init__(self, shape_q):
+        self.shape_q = shape_q
+        self.loaded = None
+        self.commands = []
+
+    def load(self, lines):
+        self.loaded = lines
+
+    def command(self, text):
+        self.commands.append(text)
+
+    def transient(self, stop, names, step):
+        time = numpy.arange(0, stop, 1 * PS)
+        waves = {"time": time}
+        for name, (value, check) in zip(names, self.windows):
+            waves[name] = self.shape_q(time, value, check)
+        return waves
+
+
+def fake_bench(shape_q):
+    session = FakeSession(shape_q)
+    latch = Latch(bench.Subcircuit("cell", ["D", "PULSE", "VGND", "VNB", "VPB", "VPWR", "Q"],
+                                   [".subckt cell D PULSE VGND VNB VPB VPWR Q", ".ends"], Path("cell.spice")),
+                  "PULSE")
+    writes_bench = WriteBench(session, "title", Path("header.spice"), [latch], VDD, bench.SUPPLY_NETS, 1e-15,
+                              bench.instance)
+    return writes_bench, session
+
+
+def judge(shape_q, widths=(0.3 * NS, 0.3 * NS)):
+    writes_bench, session = fake_bench(shape_q)
+    shape = Shape(1.0 * NS, 300 * PS, 100 * PS, VDD)
+    session.windows = [(copy.value, write_waves(VDD, shape, width, copy.value)[2])
+                       for copy, width in zip(writes_bench.copies, widths)]
+    return writes_bench.writes(shape, list(widths)), session
+
+
+def step_to_new(at):
+    """Q starts at the old value and steps to the new one at check + at."""
+    return lambda time, value, check: numpy.where(time < check + at, VDD * (1 - value), VDD * value)
+
+
+def test_copies_of_both_values_and_their_sources():
+    (flags, session) = judge(step_to_new(-0.5 * NS))
+
+    assert flags == [True, True]
+    assert [line.split()[0] for line in session.loaded if line.startswith(("vpulse", "vd_", "xw"))] == [
+        "vpulse_w0_1", "vd_w0_1", "xw0_1", "vpulse_w0_0", "vd_w0_0", "xw0_0"]
+    assert all(command.startswith("alter @v") for command in session.commands) and len(session.commands) == 4
+
+
+@pytest.mark.parametrize("late, wrote", [(-1 * PS, True), (1 * PS, False)])
+def test_q_must_hold_the_new_value_from_the_check_on(late, wrote):
+    flags, _ = judge(step_to_new(late))
+
+    assert flags == [wrote, wrote]
+
+
+def test_q_that_falls_back_after_the_check_did_not_write():
+    def back(time, value, check):
+        written = (time >= check - 0.5 * NS) & (time < check + 0.2 * NS)
+        return numpy.where(written, VDD * value, VDD * (1 - value))
+
+    flags, _ = judge(back)
+
+    assert flags == [False, False]
+
+
+def test_q_not_at_the_old_value_before_the_pulse_is_undecided():
+    with pytest.raises(MarginError, match="did not hold 0 before the tested pulse"):
+        judge(lambda time, value, check: numpy.full(len(time), VDD * value))
+
+
 # SEARCH ON THE EXTRACTED LATCHES
 
 def netlists():

@@ -514,11 +514,11 @@ def run(arguments, environment):
         waves = {name: future.result() for name, future in futures.items()}
 
     # PHASES
-    widths, peaks, judgements, shapes = {}, {}, [], {}
+    widths, peaks, judgements, fulls = {}, {}, [], {}
     for name, (slew, cases) in phase_runs.items():
         pulses, judged = judge_phases(waves[name], cases, setting.vdd)
         widths[slew], peaks[slew] = pulses["full"].width or 0.0, pulses["full"].peak / setting.vdd
-        shapes[slew] = (waves[name], cases[0], pulses["full"])
+        fulls[slew] = (waves[name], cases[0], pulses["full"])
         judgements += judged.values()
         results = [case.about + " " + describe(pulses[case.name]) for case in cases]
         results[1:] = ["%s, %s" % (text, "kept" if judged[case.name][1] else "cut")
@@ -544,12 +544,13 @@ def run(arguments, environment):
         "arc_misses": len(misses),
         "margin": 0.0,
     }
-    run, full, pulse = shapes[least(widths)[0]]
+    full_waves, full, pulse = fulls[least(widths)[0]]
     if pulse.width is None:
         print("pulse bench: PULSE never reaches 50%% of VPWR at rated load (peak %.3f V), so the margin is 0"
               % pulse.peak, file=sys.stderr)
         return figures
-    shape = margin.measure_shape(run["time"], run["v(pulse_full)"], setting.vdd, full.start, full.stop, pulse)
+    shape = margin.measure_shape(full_waves["time"], full_waves["v(pulse_full)"], setting.vdd, full.start,
+                                 full.stop, pulse)
     print("pulse bench: narrowest pulse at rated load %.4f ns, rising %.1f ps and falling %.1f ps (20%% to 80%%), "
           "peak %.3f V" % (shape.width / NS, shape.rise / 1e-12, shape.fall / 1e-12, shape.peak), file=sys.stderr)
     title = "Write pulses at %s (%s, %g V, %g C)" % (setting.corner, setting.process, setting.vdd,
@@ -557,10 +558,14 @@ def run(arguments, environment):
     # ngspice's BSIM4 parameter check writes bsim4v5.out into the working folder, so work in a run folder
     folder = (setting.folder / "write").resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    here = os.getcwd()
     os.chdir(folder)
-    writes_bench = WriteBench(Session(), title, setting.header, latches, setting.vdd, SUPPLY_NETS, OUTPUT_LOAD,
-                              instance)
-    writes = margin.minimum_writes(writes_bench, shape)
+    try:
+        writes_bench = WriteBench(Session(), title, setting.header, latches, setting.vdd, SUPPLY_NETS,
+                                  OUTPUT_LOAD, instance)
+        writes = margin.minimum_writes(writes_bench, shape)
+    finally:
+        os.chdir(here)
     print("pulse bench: shortest writing pulse of that shape, %s, in %d runs" % (", ".join(
         "%s writing %d %.4f ns" % (name, value, width / NS) for (name, value), width in writes.items()),
         writes_bench.runs), file=sys.stderr)
@@ -570,7 +575,8 @@ def run(arguments, environment):
 
 def main(argv=None, environment=None):
     parser = argparse.ArgumentParser(prog="python -m dipsel.pulse.bench",
-                                     description="Pulse width, peak, CLK phases, arcs and write margin of a pulse generator.")
+                                     description="Pulse width, peak, CLK phases, arcs and write margin of a "
+                                                 "pulse generator.")
     parser.add_argument("--cell", default="dipsel__pgen_1", help="pulse generator, from SIGNOFF_NETLIST only")
     # the characteriser's rated load, so that the bench judges its phases at the same load
     parser.add_argument("--load-cell", default=RATED_LOAD_CELL)

@@ -63,11 +63,6 @@ def write_waves(vdd, shape, width, value):
     return pulse, data, check, check + KEEP
 
 
-def held_window(shape):
-    """Q must show the old value from shortly after D moves until the tested pulse starts."""
-    return DATA_AT + ramp_time(FAST), OPENING
-
-
 # CIRCUIT
 
 @dataclass(frozen=True)
@@ -118,13 +113,13 @@ class WriteBench:
         waves = self.session.transient(stop + STEP, ["q_%s" % copy.name for copy in self.copies], STEP)
         self.runs += 1
 
+        # Q must show the old value from just after D moves until the tested pulse starts
         time, tolerance = waves["time"], CAPTURED * self.vdd
-        start, opening = held_window(shape)
         flags = []
         for copy, (check, end) in zip(self.copies, checks):
             output = waves["q_%s" % copy.name]
             old = 0.0 if copy.value else self.vdd
-            if not within(time, output, old, tolerance, start, opening):
+            if not within(time, output, old, tolerance, DATA_AT + ramp_time(FAST), OPENING):
                 raise MarginError("%s did not hold %d before the tested pulse, so its write is undecided"
                                   % (copy.latch.subcircuit.name, 1 - copy.value))
             flags.append(within(time, output, self.vdd - old, tolerance, check, end))
