@@ -171,6 +171,16 @@ def test_node_missing_from_the_cdl_fails(tmp_path):
         measure(draw(tmp_path, columns()), CASES / "separation_renamed_node.cdl")
 
 
+@pytest.mark.parametrize("cdl, words", [
+    ("separation_three_terminals.cdl", "probe: .* transistor XN11 has 3 terminals, not 4"),
+    ("strike_reversed.cdl", "holds no subcircuit probe"),
+    ("separation_absent.cdl", "separation_absent.cdl does not exist"),
+])
+def test_garbled_or_missing_cdl_fails(tmp_path, cdl, words):
+    with pytest.raises(SeparationError, match=words):
+        measure(draw(tmp_path, columns()), CASES / cdl)
+
+
 @pytest.mark.parametrize("labels, words", [
     ([("X0", 0.25, 5.15), ("X1", 30.25, 6.15), ("X2", 10.25, -1.85)], "probe: storage node X3 has no label"),
     ([("X0", 0.25, 5.15), ("X1", 30.25, 6.15), ("X2", 10.25, -1.85), ("X3", 20.0, 1.0)],

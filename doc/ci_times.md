@@ -97,3 +97,20 @@ Against the 774 s at 93bc7d7 above, pytest took 57 s more and the dipsel signoff
 | total | 1310 |
 
 The fifteen sessions came to 46.5 core-minutes, of which dplat_1's three took 148 to 173 s, 7.9 core-minutes. The strike bench ran 31 decks a corner, each one ngspice process. Summed over the decks, from each deck's start to the end of its output, its three corners took 20.3 minutes and its three corners under the cut_cross_coupling fault 12.9 minutes. Nine to twelve ngspice processes shared the eight cores then, so these sums hold waiting time as well. On a quiet machine one corner took 3.2 core-minutes (a run of the bench outside CI, on the CDL before the layout was drawn). The strike decks at 47bbd29 have a 2 ns holding phase and a 4 ps step ceiling, which took 52 s at ss against 91 s for these decks in runs outside CI with four at once. In `signoff run signoff/dipsel.toml` at 47bbd29, which took 237 s against 376 s, the same sums came to 11.8 minutes for the three corners and 6.5 minutes under the fault. The 2-core run was not repeated. By the session times above, characterisation alone would take about 23 minutes on two cores.
+
+## With the separation check and the write margin
+
+`bash .ci/run` at b6c92ed, on a clean clone with an empty HOME on this 8-core machine, passed in 1480 s, 170 s more than at 77e8ce8.
+
+| Step | Seconds |
+|---|---|
+| apt packages (make, patch) | 5 |
+| venv from requirements.txt | 135 |
+| layouts and LEF | 23 |
+| characterisation, 5 cells by 3 corners, 8 sessions at once | 515 |
+| pytest, with the separation and write-margin tests | 370 |
+| `signoff run signoff/dipsel.toml`, with five faults | 393 |
+| `signoff run signoff/kitref.toml` | 17 |
+| total | 1480 |
+
+The write search adds 14 transients of four small latches to each corner of the pulse bench, in one libngspice session. The pulse bench took about 70 s at tt and ff and 90 s at ss in runs outside CI with one ngspice job each, and the short_chain fault adds one more run of it at three corners. tests/test_pulse_margin.py repeats the search at ss and runs its second deck twice. The 2-core run was not repeated.
