@@ -14,6 +14,7 @@ CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 TYPICAL := tt_025C_1v80
 CELLS := dipsel__pgen_1 dipsel__plat_1 dipsel__dplat_1
 KIT_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1
+BANK_CELLS := sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__mux2_1
 KIT_LEF := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 CHAR_SOURCES := $(wildcard dipsel/char/*.py) signoff/dipsel.limits.toml
 LIBS := $(foreach corner,$(CORNERS),build/lib/dipsel__$(corner).lib build/lib/kitref__$(corner).lib)
@@ -54,7 +55,8 @@ release: views characterise
 	signoff run signoff/kitref.toml --release
 
 # EXTRACTION
-extract: $(foreach cell,$(CELLS) $(KIT_CELLS),build/extracted/$(cell).spice)
+# The bank bench drives and loads the latches with BANK_CELLS, which are extracted but not characterised.
+extract: $(foreach cell,$(CELLS) $(KIT_CELLS) $(BANK_CELLS),build/extracted/$(cell).spice)
 
 build/extracted/sky130_fd_sc_hd__%.spice: signoff/kitref.toml
 	signoff extract signoff/kitref.toml sky130_fd_sc_hd__$*
