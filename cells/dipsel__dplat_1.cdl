@@ -1,14 +1,22 @@
 .SUBCKT dipsel__dplat_1 D PULSE VGND VNB VPB VPWR Q
 *.PININFO D:I PULSE:I VGND:I VNB:I VPB:I VPWR:I Q:O
 
-* D_B
+* WRITE DRIVERS, D_B FROM D AND D_BUF FROM D_N, SO THAT D DRIVES GATES ONLY
 XP1 D_B D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+XP1B D_B D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
 XN1 D_B D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN1B D_B D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP3 D_N D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+XN3 D_N D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP2 D_BUF D_N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+XP2B D_BUF D_N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+XN2 D_BUF D_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN2B D_BUF D_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
-* WRITE ACCESS WHILE PULSE IS HIGH, X0 AND X2 FROM D, X1 AND X3 FROM D_B
-XA0 X0 PULSE D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* WRITE ACCESS WHILE PULSE IS HIGH, X0 AND X2 FROM D_BUF, X1 AND X3 FROM D_B
+XA0 X0 PULSE D_BUF VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XA1 X1 PULSE D_B VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XA2 X2 PULSE D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XA2 X2 PULSE D_BUF VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XA3 X3 PULSE D_B VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * DICE STORAGE

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 EXTRACTED = ROOT / "build" / "extracted"
 UNBUFFERED = CASES / "bank_unbuffered_dplat.cdl"
+BUFFERED = ROOT / "cells" / "dipsel__dplat_1.cdl"
 KIT_CELLS = ("clkbuf_1", "inv_1", "buf_1", "mux2_1")
 
 NS = 1e-9
@@ -182,7 +183,7 @@ def test_latch_without_q_fails(tmp_path, capsys):
 
 # SECOND SIMULATION
 # The same bank written out by hand, with its own sources and measures, must agree with the bench on each
-# write of the first latch and on its least D, on a latch that fails every write of 1.
+# write of the first latch and on its least D, on a latch that fails every write of 1 and one that writes.
 
 def second_bank(folder, netlist, cell):
     text = Template((CASES / "second_bank.sp").read_text()).substitute(
@@ -193,6 +194,7 @@ def second_bank(folder, netlist, cell):
 
 @pytest.mark.parametrize("netlist, cell, failed", [
     (UNBUFFERED, "bank_unbuffered_dplat", 8),
+    (BUFFERED, "dipsel__dplat_1", 0),
 ])
 def test_bench_agrees_with_a_second_simulation(netlist, cell, failed, tmp_path):
     arguments = bank.parser().parse_args(["--cell", cell, "--driver", "buf_1"] + kit_netlists())

@@ -365,7 +365,7 @@ def test_bridge_passes_only_a_gate_that_stops_below_it(pad, refused):
 def test_dplat_1_has_no_relaxed_marker():
     cell = compact(PLACEMENTS["dipsel__dplat_1"])
     assert cell.markers() == []
-    assert cell.sites == 26
+    assert cell.sites == 33
 
 
 def test_storage_node_without_label_is_refused():

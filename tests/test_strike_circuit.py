@@ -4,7 +4,7 @@ import pytest
 
 from dipsel.strike.bench import check_storage, plan
 from dipsel.strike.circuit import Pair, StrikeError, adjacent_pairs, read_circuit, same_value_pairs
-from dipsel.strike.states import latch_states
+from dipsel.strike.states import latch_states, polarity
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -22,9 +22,9 @@ def pairs_by_state(path, cell):
 def test_schematic_devices_and_nets():
     circuit = read_circuit(SCHEMATIC, "dipsel__dplat_1")
 
-    assert len(circuit.devices) == 16
-    assert sum(device.kind == "p" for device in circuit.devices) == 6
-    assert {"x0", "x1", "x2", "x3", "d_b", "pulse", "q"} <= circuit.nets
+    assert len(circuit.devices) == 24
+    assert sum(device.kind == "p" for device in circuit.devices) == 10
+    assert {"x0", "x1", "x2", "x3", "d_b", "d_n", "d_buf", "pulse", "q"} <= circuit.nets
     assert [device for device in circuit.devices if device.name == "XP11"][0].gate == "x0"
 
 
@@ -80,7 +80,8 @@ def test_nodes_written_from_d_hold_one_after_d_is_one():
 
 def test_states_follow_the_access_devices_not_the_numbering(tmp_path):
     text = SCHEMATIC.read_text()
-    for node, old, new in (("X0", "D", "D_B"), ("X1", "D_B", "D"), ("X2", "D", "D_B"), ("X3", "D_B", "D")):
+    for node, old, new in (("X0", "D_BUF", "D_B"), ("X1", "D_B", "D_BUF"), ("X2", "D_BUF", "D_B"),
+                           ("X3", "D_B", "D_BUF")):
         old, new = "%s PULSE %s VNB" % (node, old), "%s PULSE %s VNB" % (node, new)
         assert old in text
         text = text.replace(old, new)
@@ -93,12 +94,34 @@ def test_states_follow_the_access_devices_not_the_numbering(tmp_path):
 
 
 @pytest.mark.parametrize("ring, message", [
-    (("X0", "X2", "X1", "X3"), "X0 and X2 of dipsel__dplat_1 are both written from D"),
+    (("X0", "X2", "X1", "X3"), "X0 and X2 of dipsel__dplat_1 are both written with the value of D"),
     (("X0", "X1", "X2", "Q"), "storage node Q of dipsel__dplat_1 has 0 access nfets"),
 ])
 def test_ring_that_cannot_store_fails(ring, message):
     with pytest.raises(StrikeError, match=message):
         latch_states(read_circuit(SCHEMATIC, "dipsel__dplat_1"), (ring,))
+
+
+def test_write_nets_follow_the_inverters_from_d():
+    circuit = read_circuit(SCHEMATIC, "dipsel__dplat_1")
+
+    assert [polarity(circuit, net, "D") for net in ("d", "d_b", "d_n", "d_buf")] == [1, 0, 0, 1]
+
+
+@pytest.mark.parametrize("net, message", [
+    ("x0", "x0 of dipsel__dplat_1 is neither D nor the output of an inverter chain"),
+    ("pulse", "pulse of dipsel__dplat_1 is neither D nor"),
+])
+def test_net_not_made_from_d_by_inverters_fails(net, message):
+    with pytest.raises(StrikeError, match=message):
+        polarity(read_circuit(SCHEMATIC, "dipsel__dplat_1"), net, "D")
+
+
+def test_loop_of_inverters_fails():
+    circuit = read_circuit(CASES / "strike_inverter_loop.cdl", "strike_inverter_loop")
+
+    with pytest.raises(StrikeError, match="a of strike_inverter_loop is neither D nor"):
+        polarity(circuit, "a", "D")
 
 
 # ADJACENT PAIRS

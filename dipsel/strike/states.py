@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from dipsel.strike.circuit import StrikeError
+from dipsel.strike.circuit import StrikeError, port, pulls
 
 NS = 1e-9
 
@@ -14,9 +14,25 @@ class State:
 
 # PULSED LATCH
 
-def latch_states(circuit, rings, data="D", data_b="D_B", enable="PULSE"):
+def polarity(circuit, net, data):
+    """1 where net carries the value of the data pin and 0 where it carries the inverse, followed back
+    through the static inverters of the circuit."""
+    ups = pulls(circuit, "p", port(circuit, "VPWR"))
+    downs = pulls(circuit, "n", port(circuit, "VGND"))
+    value, seen = 1, []
+    while net != data.lower():
+        gates = ups.get(net, set()) | downs.get(net, set())
+        if net in seen or not ups.get(net) or not downs.get(net) or len(gates) != 1:
+            raise StrikeError("%s of %s is neither %s nor the output of an inverter chain from it"
+                              % (net, circuit.name, data))
+        seen.append(net)
+        net, value = gates.pop(), 1 - value
+    return value
+
+
+def latch_states(circuit, rings, data="D", enable="PULSE"):
     """The states that D = 1 and D = 0 leave in a pulsed DICE latch, found from the access nfets that
-    PULSE opens between each storage node and D or D_B."""
+    PULSE opens between each storage node and a write net, and from the inverters between D and that net."""
     taken = {}
     for ring in rings:
         for node in ring:
@@ -25,18 +41,19 @@ def latch_states(circuit, rings, data="D", data_b="D_B", enable="PULSE"):
                 if device.kind != "n" or device.gate != enable.lower():
                     continue
                 for near, far in ((device.drain, device.source), (device.source, device.drain)):
-                    if near == node.lower() and far in (data.lower(), data_b.lower()):
+                    if near == node.lower():
                         ends.append(far)
             if len(ends) != 1:
-                raise StrikeError("storage node %s of %s has %d access nfets gated by %s from %s or %s, not 1"
-                                  % (node, circuit.name, len(ends), enable, data, data_b))
-            taken[node] = 1 if ends[0] == data.lower() else 0
+                raise StrikeError("storage node %s of %s has %d access nfets gated by %s, not 1"
+                                  % (node, circuit.name, len(ends), enable))
+            taken[node] = polarity(circuit, ends[0], data)
 
         for index, node in enumerate(ring):
             following = ring[(index + 1) % len(ring)]
             if taken[node] == taken[following]:
-                raise StrikeError("%s and %s of %s are both written from %s, so the ring does not alternate"
-                                  % (node, following, circuit.name, data if taken[node] else data_b))
+                raise StrikeError("%s and %s of %s are both written with %s of %s, so the ring does not alternate"
+                                  % (node, following, circuit.name, "the value" if taken[node] else "the inverse",
+                                     data))
 
     return [State("D=%d" % value, {node: taken[node] if value else 1 - taken[node] for node in taken},
                   {data: value}) for value in (1, 0)]

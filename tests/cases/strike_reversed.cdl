@@ -1,6 +1,7 @@
 * dplat_1 with its DICE ring numbered the other way round: node Xi is pulled up by a pfet gated
-* from X(i+1) and down by an nfet gated from X(i-1). The access devices are dplat_1's, so both
-* cells store the same states, and the sensitive pairs of one are the controls of the other.
+* from X(i+1) and down by an nfet gated from X(i-1). Its access devices write X0 and X2 from D and
+* X1 and X3 from D_B, so it stores the states of dplat_1, and the sensitive pairs of one are the
+* controls of the other.
 .SUBCKT strike_reversed D PULSE VGND VNB VPB VPWR Q
 XP1 D_B D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
 XN1 D_B D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
