@@ -24,11 +24,11 @@ module dipsel__dplat_1 (Q, D, PULSE
     buf (Q, state);
 
     specify
-        (D => Q) = (0.2301, 0.1737);
-        (posedge PULSE => (Q +: D)) = (0.2027, 0.1500);
-        $setuphold(negedge PULSE, posedge D, 0.1595, -0.1549);
-        $setuphold(negedge PULSE, negedge D, 0.0772, -0.0748);
-        $width(posedge PULSE, 0.1321);
+        (D => Q) = (0.1976, 0.3060);
+        (posedge PULSE => (Q +: D)) = (0.1515, 0.1755);
+        $setuphold(negedge PULSE, posedge D, 0.1409, -0.1372);
+        $setuphold(negedge PULSE, negedge D, 0.2133, -0.2106);
+        $width(posedge PULSE, 0.0916);
     endspecify
 endmodule
 `endcelldefine

@@ -25,7 +25,7 @@ module dipsel__pgen_1 (PULSE, CLK
     specify
         (posedge CLK => (PULSE : CLK)) = (0.1024, 0.9314);
         $width(posedge CLK, 0.8585);
-        $width(negedge CLK, 0.5259);
+        $width(negedge CLK, 0.5306);
     endspecify
 endmodule
 `endcelldefine

@@ -9,22 +9,26 @@ Each overlap of two connected layers that holds a single cut is measured for the
 | dipsel__dplat_1 | diff / licon1 / li1 | (4.785, 0.457) | 0.19 by 0.385 um diff/li1 overlap, a second licon is blocked by diff at (4.44, 0.475) (difftap.3), li1 of net X1 at (4.785, 0.56) (li.3), and the device width (0.42 um) |
 | dipsel__dplat_1 | diff / licon1 / li1 | (6.830, 0.457) | 0.19 by 0.385 um diff/li1 overlap, a second licon is blocked by diff at (6.485, 0.475) (difftap.3), li1 of net X2 at (6.83, 0.56) (li.3), and the device width (0.42 um) |
 | dipsel__dplat_1 | diff / licon1 / li1 | (9.255, 0.457) | 0.19 by 0.385 um diff/li1 overlap, a second licon is blocked by diff at (8.91, 0.475) (difftap.3), li1 of net X3 at (9.255, 0.56) (li.3), and the device width (0.42 um) |
-| dipsel__dplat_1 | diff / licon1 / li1 | (11.560, 0.457) | 0.19 by 0.385 um diff/li1 overlap, a second licon is blocked by poly of net D at (11.34, 0.522) (poly.4), the cell outline, and the device width (0.42 um) |
+| dipsel__dplat_1 | diff / licon1 / li1 | (11.560, 0.457) | 0.19 by 0.385 um diff/li1 overlap, a second licon is blocked by poly of net D at (11.61, 0.522) (poly.4) and the device width (0.42 um) |
+| dipsel__dplat_1 | diff / licon1 / li1 | (13.310, 0.457) | 0.19 by 0.385 um diff/li1 overlap, a second licon is blocked by li1 of an unlabelled net at (13.31, 0.56) (li.3), poly of an unlabelled net at (13.535, 0.522) (poly.4), and the device width (0.42 um) |
+| dipsel__dplat_1 | diff / licon1 / li1 | (14.675, 0.457) | 0.19 by 0.385 um diff/li1 overlap, a second licon is blocked by poly of an unlabelled net at (14.455, 0.522) (poly.4), the cell outline, and the device width (0.42 um) |
 | dipsel__dplat_1 | diff / licon1 / li1 | (6.220, 0.475) | 0.19 by 0.35 um diff/li1 overlap, a second licon is blocked by poly of net PULSE at (5.95, 0.522) (poly.4), li1 of net VGND at (6.22, 0.39) (li.3), and the device width (0.42 um) |
+| dipsel__dplat_1 | diff / licon1 / li1 | (12.185, 0.492) | 0.44 by 0.385 um diff/li1 overlap, a second licon is blocked by diff at (12.595, 0.475) (difftap.3) |
+| dipsel__dplat_1 | diff / licon1 / li1 | (12.860, 0.492) | 0.19 by 0.385 um diff/li1 overlap, a second licon is blocked by li1 of an unlabelled net at (12.525, 0.56) (li.3), li1 of net VGND at (12.86, 0.39) (li.3), and the device width (0.42 um) |
 | dipsel__dplat_1 | diff / licon1 / li1 | (0.305, 0.627) | 0.19 by 0.495 um diff/li1 overlap, a second licon is blocked by the cell outline, li1 of net VGND at (0.325, 0.44) (li.3), and the device width (0.61 um) |
 | dipsel__dplat_1 | poly / licon1 / li1 | (2.185, 0.980) | 0.29 by 0.19 um poly/li1 overlap, a second licon is blocked by poly of net X1 at (2.525, 0.98) (poly.2), li1 of net X1 at (2.185, 1.34) (li.3), and poly of net X1 at (1.757, 1.207) (poly.2) |
-| dipsel__dplat_1 | poly / licon1 / li1 | (4.530, 0.980) | 0.29 by 0.19 um poly/li1 overlap, a second licon is blocked by li1 of net D at (4.327, 0.98) (li.3) and poly of net X2 at (4.87, 0.98) (poly.2) |
+| dipsel__dplat_1 | poly / licon1 / li1 | (4.530, 0.980) | 0.29 by 0.19 um poly/li1 overlap, a second licon is blocked by li1 of an unlabelled net at (4.327, 0.98) (li.3) and poly of net X2 at (4.87, 0.98) (poly.2) |
 | dipsel__dplat_1 | poly / licon1 / li1 | (5.950, 0.980) | 0.29 by 0.19 um poly/li1 overlap, a second licon is blocked by poly of net X2 at (5.95, 1.052) (poly.2) |
 | dipsel__dplat_1 | poly / licon1 / li1 | (6.490, 0.980) | 0.29 by 0.19 um poly/li1 overlap, a second licon is blocked by poly of net X3 at (6.84, 0.98) (poly.2) and li1 of net X3 at (6.795, 1.34) (li.3) |
-| dipsel__dplat_1 | poly / licon1 / li1 | (8.080, 0.980) | 0.29 by 0.19 um poly/li1 overlap, a second licon is blocked by li1 of net D at (8.287, 0.98) (li.3) |
-| dipsel__dplat_1 | poly / licon1 / li1 | (9.000, 0.980) | 0.29 by 0.19 um poly/li1 overlap, a second licon is blocked by li1 of net D at (8.737, 0.98) (li.3) and poly of net X0 at (9.34, 0.98) (poly.2) |
-| dipsel__dplat_1 | poly / licon1 / li1 | (3.610, 0.997) | 0.29 by 0.315 um poly/li1 overlap, a second licon is blocked by li1 of net D at (3.862, 0.98) (li.3) and li1 of net X0 at (3.39, 0.98) (li.3) |
+| dipsel__dplat_1 | poly / licon1 / li1 | (8.080, 0.980) | 0.29 by 0.19 um poly/li1 overlap, a second licon is blocked by li1 of an unlabelled net at (8.287, 0.98) (li.3) |
+| dipsel__dplat_1 | poly / licon1 / li1 | (9.000, 0.980) | 0.29 by 0.19 um poly/li1 overlap, a second licon is blocked by li1 of an unlabelled net at (8.737, 0.98) (li.3) and poly of net X0 at (9.34, 0.98) (poly.2) |
+| dipsel__dplat_1 | poly / licon1 / li1 | (3.610, 0.997) | 0.29 by 0.315 um poly/li1 overlap, a second licon is blocked by li1 of an unlabelled net at (3.862, 0.98) (li.3) and li1 of net X0 at (3.39, 0.98) (li.3) |
 | dipsel__dplat_1 | poly / licon1 / li1 | (1.505, 1.430) | 0.29 by 0.19 um poly/li1 overlap, a second licon is blocked by p diffusion at (1.185, 1.615) (licon.9+psd.5a), poly of net X0 at (1.932, 1.43) (poly.2), and diff at (1.402, 0.98) (licon.14) |
 | dipsel__dplat_1 | poly / licon1 / li1 | (2.690, 1.430) | 0.29 by 0.19 um poly/li1 overlap, a second licon is blocked by li1 of net X0 at (2.69, 1.43) (li.3) and poly of net X0 at (2.35, 1.43) (poly.2) |
 | dipsel__dplat_1 | li1 / mcon / met1 | (6.220, 0.520) | 0.19 by 0.25 um li1/met1 overlap, a second mcon is blocked by li1 of net VGND at (6.22, 0.412) (li.3) and li1 of net X1 at (5.86, 0.582) (li.3) |
-| dipsel__dplat_1 | li1 / mcon / met1 | (5.950, 0.980) | 0.35 by 0.19 um li1/met1 overlap, a second mcon is blocked by li1 of net X1 at (5.725, 0.855) (li.3), met1 of net D at (5.95, 1.332) (m1.2), and li1 of net X2 at (6.305, 0.98) (li.3) |
-| dipsel__dplat_1 | li1 / mcon / met1 | (8.080, 0.980) | 0.35 by 0.19 um li1/met1 overlap, a second mcon is blocked by li1 of net D at (8.277, 0.98) (li.3) and li1 of net X2 at (7.837, 0.855) (li.3) |
-| dipsel__dplat_1 | li1 / mcon / met1 | (10.410, 0.995) | 0.33 by 0.22 um li1/met1 overlap, a second mcon is blocked by li1 of an unlabelled net at (10.645, 0.98) (li.3), li1 of net X3 at (10.195, 0.855) (li.3), and met1 of net D at (10.42, 1.332) (m1.2) |
+| dipsel__dplat_1 | li1 / mcon / met1 | (5.950, 0.980) | 0.35 by 0.19 um li1/met1 overlap, a second mcon is blocked by li1 of net X1 at (5.725, 0.855) (li.3), met1 of an unlabelled net at (5.95, 1.332) (m1.2), and li1 of net X2 at (6.305, 0.98) (li.3) |
+| dipsel__dplat_1 | li1 / mcon / met1 | (8.080, 0.980) | 0.35 by 0.19 um li1/met1 overlap, a second mcon is blocked by li1 of an unlabelled net at (8.277, 0.98) (li.3) and li1 of net X2 at (7.837, 0.855) (li.3) |
+| dipsel__dplat_1 | li1 / mcon / met1 | (10.410, 0.995) | 0.33 by 0.22 um li1/met1 overlap, a second mcon is blocked by li1 of an unlabelled net at (10.645, 0.98) (li.3), li1 of net X3 at (10.195, 0.855) (li.3), and met1 of an unlabelled net at (10.42, 1.332) (m1.2) |
 | dipsel__pgen_1 | diff / licon1 / li1 | (0.990, 0.457) | 0.19 by 0.385 um diff/li1 overlap, a second licon is blocked by poly of net CLK at (0.765, 0.522) (poly.4), poly of an unlabelled net at (1.292, 0.522) (poly.4), and the device width (0.42 um) |
 | dipsel__pgen_1 | diff / licon1 / li1 | (3.730, 0.457) | 0.19 by 0.385 um diff/li1 overlap, a second licon is blocked by li1 of an unlabelled net at (3.73, 0.56) (li.3), poly of an unlabelled net at (3.96, 0.522) (poly.4), and the device width (0.42 um) |
 | dipsel__pgen_1 | diff / licon1 / li1 | (4.750, 0.475) | 0.25 by 0.35 um diff/li1 overlap, a second licon is blocked by diff at (5.18, 0.487) (difftap.3) |
