@@ -339,8 +339,8 @@ input in tests/cases/ with its expected result.
 Probes of dplat_1 and the strike tool
 =====================================
 
-These cases came up while dplat_1 and the strike tool were built and signed off. Each was fixed
-before the views were committed.
+These cases came up while dplat_1 and the strike tool were built and signed off. D1 to D4 were
+fixed before the views were committed.
 
 .. list-table::
    :header-rows: 1
@@ -385,6 +385,12 @@ before the views were committed.
      - test_fixed_strike_counts in tests/test_strike_search.py,
        test_copy_not_at_its_state_when_struck_is_neither_upset_nor_held in
        tests/test_strike_decks.py, and the faults check of ``signoff run``
+   * - D5
+     - blocker
+     - D wrote X0 and X2 through their access devices, so D from buf_1 or mux2_1 never wrote
+       1 over 0.
+     - In-cell write drivers, D_B from D and D_BUF from D_N, two fingers each.
+     - dplat_driven_writes under ``signoff run``
 
 Probes of the separation check and the pulse margin
 ===================================================

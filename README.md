@@ -32,7 +32,7 @@ dipsel__pgen_1 delays CLK through three inverters to CLK_D_B and takes the NAND 
 | CLK | input | clock, one pulse per rising edge |
 | PULSE | output | pulse to the PULSE pins of pulsed latches |
 
-dipsel__dplat_1 stores in the DICE structure of Design and test of reliable and fault-tolerant CMOS systems, Chapter 4.4 (Figure 4.13). Nodes X0 and X2 hold D and X1 and X3 hold its inverse, and each node Xi is pulled up by a pfet gated from X(i-1) and pulled down by an nfet gated from X(i+1). While PULSE is high, four access nfets write X0 and X2 from D and X1 and X3 from D_B, which an inverter inside the cell makes. Q is driven from X1 by plat_1's output stage (pfet 0.95 um, nfet 0.61 um), so Q follows D. The other devices are 0.42 um nfets and 0.63 um pfets of minimum length. The cell is 26 sites wide, 32.531 um2, 2.17 times the area of dlxtp_1 (`make views` at 0f7b030).
+dipsel__dplat_1 stores in the DICE structure of Design and test of reliable and fault-tolerant CMOS systems, Chapter 4.4 (Figure 4.13). Nodes X0 and X2 hold D and X1 and X3 hold its inverse, and each node Xi is pulled up by a pfet gated from X(i-1) and pulled down by an nfet gated from X(i+1). While PULSE is high, four access nfets write X0 and X2 from D_BUF and X1 and X3 from D_B. Both write nets come from drivers inside the cell, so D drives gates only and a write does not depend on the cell that drives D. D_B is an inverter of D, and D_BUF an inverter of D_N, which a single-finger inverter makes from D. D_BUF is not taken from D_B, because the ring pulls D_B part of the way to the old value while it resists a write, and an inverter fed from D_B then kept driving the old value. Each driver pulls two nodes through their access nfets against the ring, so both have two fingers. Q is driven from X1 by plat_1's output stage (pfet 0.95 um, nfet 0.61 um), so Q follows D. The other devices are 0.42 um nfets and 0.63 um pfets of minimum length. The cell is 33 sites wide, 41.290 um2, 2.75 times the area of dlxtp_1 (`make views` at b19e5cc).
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -40,9 +40,9 @@ dipsel__dplat_1 stores in the DICE structure of Design and test of reliable and 
 | PULSE | input | write enable, active high |
 | Q | output | stored data |
 
-The layout keeps the drains of every sensitive pair apart. Its ring devices form four groups, one for each pair of ring neighbours Xi and Xi+1, each with the pfet of Xi+1, the nfet of Xi and the access nfet of Xi. A group holds the p drain of Xi+1 and the n drain of Xi, which upset together only as a reverse pair, so every sensitive pair lies two groups apart: X0 with X2 and X1 with X3 in either diffusion, and the p drain of each node with the n drain of the neighbour whose pfet it gates. On the generator's shapes, with a script outside the repository, their smallest edge-to-edge distance in diffusion is 3.22 um (the p drain of X3 against the n drain of X0), against the 2.0 um that the separation check will ask. Each nfet's gate reaches the pfet of the next group through a poly bridge below the p row, which passes over the access nfet, whose gate stops at its contact in the lower contact row. X0 closes the ring on met1 across the cell, D and D_B run on the other met1 lanes, and PULSE on the lower contact row's lane. The output stage sits at the left end, gated from X1 through a poly bridge, and the D_B inverter at the right end.
+The layout keeps the drains of every sensitive pair apart. Its ring devices form four groups, one for each pair of ring neighbours Xi and Xi+1, each with the pfet of Xi+1, the nfet of Xi and the access nfet of Xi. A group holds the p drain of Xi+1 and the n drain of Xi, which upset together only as a reverse pair, so every sensitive pair lies two groups apart: X0 with X2 and X1 with X3 in either diffusion, and the p drain of each node with the n drain of the neighbour whose pfet it gates. Their smallest edge-to-edge distance in diffusion is 3.220 um (the p drain of X3 against the n drain of X0), against the 2.0 um that the separation check asks. Each nfet's gate reaches the pfet of the next group through a poly bridge below the p row, which passes over the access nfet, whose gate stops at its contact in the lower contact row. X0 closes the ring on met1 across the cell, D_BUF and D_B run on the other met1 lanes, and PULSE on the lower contact row's lane. The output stage sits at the left end, gated from X1 through a poly bridge. The write drivers sit at the right end: the two fingers of the D_B driver and the D_N inverter on one poly bridge from D, then the two fingers of the D_BUF driver on a second bridge.
 
-At 10 ps and 2.5 fF, PULSE to Q is 0.67 times dlxtp_1's GATE to Q at tt and 0.77 times at ss, its setup 0.80 and 0.95 times, and its PULSE pin has 2.2 times the capacitance, because it drives four access gates (doc/comparison_dplat_1.md, `make` at 48c07a7). D is 20.3 fF in the tt Liberty against 2.05 fF for dlxtp_1, because while PULSE is high the D driver writes X0 and X2 through their access nfets, where it charges the two nodes and meets their pull-downs until the ring turns. Its Q slews at 3.4 fF are 62.3 ps rising and 40.1 ps falling at tt against 54.1 and 30.5 ps for dlxtp_1, and 1778 and 739 ps against 1693 and 683 ps at 160 fF, because the output stage is narrower than the kit's, for the reasons given for plat_1. That miss stands in signoff/pending.
+At 10 ps and 2.5 fF, PULSE to Q is 0.58 times dlxtp_1's GATE to Q at tt and 0.64 times at ss, its setup 1.07 and 1.08 times, because D reaches X0 through two inverters, and its PULSE pin has 2.2 times the capacitance, because it drives four access gates (doc/comparison_dplat_1.md, `make` at b19e5cc). D is 5.21 fF in the tt Liberty against 2.05 fF for dlxtp_1, the gates of three inverters. A write takes 1.17 times the energy of dlxtp_1's. Its Q slews at 3.4 fF are 59.7 ps rising and 42.4 ps falling at tt against 54.1 and 30.5 ps for dlxtp_1, and 1778 and 739 ps against 1693 and 683 ps at 160 fF, because the output stage is narrower than the kit's, for the reasons given for plat_1. That miss stands in signoff/pending.
 
 ## Set-up
 
@@ -78,9 +78,9 @@ The relaxed and contact checks read the GDS through one reader, which refuses a 
 
 The gate prints relaxed_markers, contact_misses and separation_misses for each cell and the count of every rule with markers. A miss that cannot be fixed yet is listed in signoff/pending as `dipsel-own:layout:CELL/RULE = COUNT` and its reason, with RULE a rule of the table, `contacts` or `separation`. The gate fails when the unlisted counts of a check, summed over every cell, pass its limit (max_markers or max_misses, all 0), on a count that differs from its row and on a row under which nothing fails. `make test` runs it before `signoff run`, and `make release` runs it with `--release`, which refuses every dipsel-own:layout row, before `signoff run --release`. No such row is listed now.
 
-Planted faults are patches in tests/faults/. lost_contact drops one licon of plat_1's first p source strip after the generator has drawn every cut and tight_spacing lets li1 gaps close to 0.18 um. Both are [[fault]] entries in signoff/dipsel.toml whose command is the layout gate on signoff's patched copy, and each must print its figure there (`dipsel__plat_1 contact_misses 1`, `dipsel__plat_1 li.3 7`). tests/test_fault_copies.py applies each to a copy and shows that the kit's LVS match and DRC still pass with it. adjacent_pair moves the access device that writes X2 in dplat_1 beside X0's, where the two share D's strip. The circuit is unchanged, but X2's n diffusion then lies 1.070 um from X0's, and its [[fault]] runs the separation check, which must print `dipsel__dplat_1 separation_misses 1`. It did under `signoff run` at 95ea034.
+Planted faults are patches in tests/faults/. lost_contact drops one licon of plat_1's first p source strip after the generator has drawn every cut and tight_spacing lets li1 gaps close to 0.18 um. Both are [[fault]] entries in signoff/dipsel.toml whose command is the layout gate on signoff's patched copy, and each must print its figure there (`dipsel__plat_1 contact_misses 1`, `dipsel__plat_1 li.3 7`). tests/test_fault_copies.py applies each to a copy and shows that the kit's LVS match and DRC still pass with it. adjacent_pair moves the access device that writes X2 in dplat_1 beside X0's, where the two share D_BUF's strip. The circuit is unchanged, but X2's n diffusion then lies 1.070 um from X0's, and its [[fault]] runs the separation check, which must print `dipsel__dplat_1 separation_misses 1`. It did under `signoff run` at 9d8d0dc.
 
-The separation check gave these distances for dplat_1 (`make check` at 7a30338, reports/separation.md). The closest pair is the sensitive adjacent pair X3 and X0, at 3.220 um. tests/test_separation.py works out the n to n distance of X0 and X2, 3.705 um, from the generator's column positions and gate lengths and compares it with the check's within 1 nm.
+The separation check gave these distances for dplat_1 (`make check` at b19e5cc, reports/separation.md). The closest pair is the sensitive adjacent pair X3 and X0, at 3.220 um. tests/test_separation.py works out the n to n distance of X0 and X2, 3.705 um, from the generator's column positions and gate lengths and compares it with the check's within 1 nm.
 
 | Pair | Nodes | Diffusions | Distance (um) |
 |---|---|---|---|
@@ -112,7 +112,7 @@ A pulsed latch is written as a latch. Its latch group has data_in D and enable P
 
 - Setup and hold are found by bisection over 10 steps. One transient holds four tests (setup and hold, each with D rising and falling), so the four searches run in lockstep. A test passes when Q is within 10% of VDD of its target from twice the clock-to-Q after the later of the clock edge and the data edge until the end of the test. In a latch's hold test Q already holds the old value, which must never move by half of VDD. A flop's hold test starts Q from the new value, so the old value must be captured. Each search first tries both ends of a window of the clock ramp plus the data ramp plus twice the clock-to-Q on either side, and a constraint outside it fails the run. Later grid points start from their neighbour's result with an eighth of that window, which widens once when it does not bracket.
 - The minimum pulse width is the shortest pulse that still writes both values, high pulses for a latch and high and low pulses for a flop. As in the kit's tables, a pulse reaches both rails, so it is never shorter than its full ramp (slew / 0.6). Where the cell still works at that shape, the table holds the ramp time.
-- Pin capacitance is the charge the driver gives over one edge of the fastest slew (10 ps) divided by VDD, at the worst side state, and capacitance is the mean of rise and fall. Slower edges are left out, because on a pin that writes a storage node through an access device, such as D of dplat_1, the driver also carries the contention current while the node resists, which is no capacitance: over every slew D of dplat_1 came to 99.9 fF at tt, against 5.2 to 24.5 fF in signoff's arcs check (`signoff run` at 0f7b030).
+- Pin capacitance is the charge the driver gives over one edge of the fastest slew (10 ps) divided by VDD, at the worst side state, and capacitance is the mean of rise and fall.
 - Internal power follows the kit's split model. Energies are taken from VPWR and VPB. An output table leaves out half the load's C V² and the related pin's own energy for the edge that caused it. An input table holds the edges that leave Q alone, at the worst side state.
 - Leakage is found for every reachable static state. A transient sets each state, and its node voltages become the nodesets of one DC operating point at gmin = 1e-15, which counts the power of every source at VDD. That operating point runs in a batch ngspice of its own, because a second circuit loaded into the same libngspice session took 31 to 59 s against 13 s for the first, in runs on this machine at tt.
 - Any ngspice error, warning or fatal model message fails the run with the cell, corner and table point. The only message let through is BSIM4's "Eta0 is negative" note, which some kit bins print at ss. An output that has not settled at the end of its wait gets the wait doubled, at most twice.
@@ -127,7 +127,7 @@ The same characteriser runs on sky130_fd_sc_hd__dlxtp_1 and dfxtp_1, from netlis
 
 pgen_1 is rated for four PULSE pins of the pulsed latch and 10 fF of wire. Its rated load is four extracted dplat_1 PULSE pins, which Liberty counts as 17.6 fF, so the net is 27.6 fF. Its output stage is the drive-1 stage of plat_1, so into 30 fF PULSE rises in 347 ps at tt, 477 ps at ss and 311 ps at ff (20% to 80%, `make` at 8a6eff4). Three limits set the width.
 
-- The pulse must be at least 1.5 times the slower write pulse of plat_1 and dplat_1. Before dplat_1 was drawn, tests/cases/write_pulse_ss.sp drove both latch kinds with straight ramps of pgen_1's edges at ss (432 ps rising, 192 ps falling) and found the shortest pulse that writes both values: 400 ps for the extracted plat_1 and 380 ps for a schematic DICE latch of the dplat_1 plan with 0.42 um devices, in 10 ps steps. The pulse bench now measures the margin on the extracted dplat_1 (see Sign-off), whose write of a 1 needs 595 ps at ss, and the margin binds at ff.
+- The pulse must be at least 1.5 times the slower write pulse of plat_1 and dplat_1. Before dplat_1 was drawn, tests/cases/write_pulse_ss.sp drove both latch kinds with straight ramps of pgen_1's edges at ss (432 ps rising, 192 ps falling) and found the shortest pulse that writes both values: 400 ps for the extracted plat_1 and 380 ps for a schematic DICE latch of the dplat_1 plan with 0.42 um devices, in 10 ps steps. The pulse bench now measures the margin on the extracted dplat_1 (see Sign-off), whose write of a 1 needs 505 ps at ss, and the margin binds at ff.
 - The pulse must peak at 0.9 VPWR at every corner, also into its max_capacitance of 30 fF. This binds at ff, where the chain is fastest against the output edge, and it asks for about 0.39 ns at ff.
 - The tt pulse should be short, because the hold of every pulsed latch from CLK is about the pulse width. It is 0.72 ns, far over the 0.25 ns that the comparison aims at, because a drive-1 pulse into this load needs its width to reach 0.9 VPWR. In the sizing runs below, a 0.32 ns pulse at tt peaked at 0.85 VPWR.
 
@@ -146,15 +146,15 @@ PULSE has no function, because no Boolean function describes a pulse, and two ar
 |---|---|---|---|
 | CLK to PULSE rise delay, 10 ps CLK slew, 30 fF (ps) | 319.5 | 475.0 | 267.4 |
 | Pulse width into 30 fF (ps) | 712.9 | 1208.4 | 396.0 |
-| Pulse width into the rated load (ps) | 733.3 | 1236.4 | 416.1 |
-| Pulse peak into the rated load (VPWR) | 0.997 | 1.007 | 0.947 |
+| Pulse width into the rated load (ps) | 734.5 | 1237.0 | 418.8 |
+| Pulse peak into the rated load (VPWR) | 0.997 | 1.007 | 0.950 |
 | Lowest peak over the tables (VPWR) | 0.989 | 1.003 | 0.917 |
 | Minimum CLK high phase, 10 ps CLK slew (ps) | 858.5 | 1411.2 | 558.7 |
-| Minimum CLK low phase, 10 ps CLK slew (ps) | 525.9 | 825.7 | 362.0 |
+| Minimum CLK low phase, 10 ps CLK slew (ps) | 530.6 | 825.7 | 371.3 |
 | CLK capacitance (fF) | 3.99 | 3.94 | 4.04 |
 | Energy per clock, less the load's C V² (fJ) | 82.07 | 65.99 | 86.91 |
 
-The figures come from `make` at 2cc08d0, except the rated-load rows and the minimum phases, which `make characterise` at 7a30338 remade into four dplat_1; only the ss low phase moved there, from 821.0 ps. The three pgen_1 sessions of 7a30338 took 280 to 330 s each with 67 transients, while fifteen sessions shared the eight cores. doc/comparison.md holds them beside plat_1.
+The figures come from `make` at 2cc08d0, except the rated-load rows and the minimum phases, which `make characterise` at b19e5cc remade into four dplat_1 with their write drivers. The three pgen_1 sessions of b19e5cc took 199 to 219 s each with 67 transients, while up to eight sessions shared the eight cores. doc/comparison.md holds them beside plat_1.
 
 ### Sign-off
 
@@ -172,21 +172,32 @@ The write margin copies the narrowest pulse into the rated load: its 50% width a
 | arc_misses | cell_rise, cell_fall, rise_transition and fall_transition at 0.04 ns and 10 fF that differ from ngspice by more than 5% or 2 ps |
 | margin | width of the narrowest pulse over the shortest pulse of its shape that writes both values into plat_1 and dplat_1 |
 
-`signoff run signoff/dipsel.toml` at 95ea034, with the views that `make` wrote from 7a30338, printed these figures. pulse_margin, pulse_swing, pulse_clock_phases and pulse_arcs passed at every corner, and with them signoff's logic item for pgen_1.
+`signoff run signoff/dipsel.toml` at 9d8d0dc, with the views that `make` wrote from b19e5cc, printed these figures. pulse_margin, pulse_swing, pulse_clock_phases and pulse_arcs passed at every corner, and with them signoff's logic item for pgen_1.
 
 | Corner | peak_fraction | width_ns | phase_misses | arc_misses | margin |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 0.99712 | 0.73325 | 0 | 0 | 2.0799 |
-| ss_100C_1v60 | 1.0069 | 1.2364 | 0 | 0 | 2.0786 |
-| ff_n40C_1v95 | 0.94705 | 0.41611 | 0 | 0 | 1.6476 |
+| tt_025C_1v80 | 0.99703 | 0.73447 | 0 | 0 | 2.47 |
+| ss_100C_1v60 | 1.0068 | 1.2372 | 0 | 0 | 2.4509 |
+| ff_n40C_1v95 | 0.95039 | 0.41878 | 0 | 0 | 1.9963 |
 
 | Corner | Pulse rise, fall (ps) | plat_1 writing 1, 0 (ps) | dplat_1 writing 1, 0 (ps) |
 |---|---|---|---|
-| tt_025C_1v80 | 320.9, 137.4 | 221.9, 220.5 | 352.5, 231.2 |
-| ss_100C_1v60 | 445.2, 210.1 | 409.3, 379.8 | 594.9, 403.9 |
-| ff_n40C_1v95 | 292.3, 98.9 | 136.4, 142.0 | 252.5, 156.1 |
+| tt_025C_1v80 | 322.7, 137.6 | 222.3, 220.9 | 297.4, 292.0 |
+| ss_100C_1v60 | 445.5, 210.5 | 409.5, 380.0 | 504.8, 498.2 |
+| ff_n40C_1v95 | 295.7, 99.0 | 136.7, 142.0 | 209.8, 204.7 |
 
-dplat_1 writing a 1 binds at every corner. tests/test_pulse_margin.py repeats the search at ss with the edges above and runs a second deck of its own (tests/cases/second_write.sp), which drives each latch with a trapezoid source 3% under and 3% over each width found: every copy must fail under and write over, and with the rise and fall swapped the same widths no longer split that way. The planted fault short_chain removes the first and third inverters of pgen_1's chain in the CDL and the placement, so CLK_D_B comes from CLK through the long stage alone. PULSE then peaks at 0.48 to 0.60 V into the rated load, and under `signoff run` at 95ea034 spec:pulse_margin failed with a margin of 0 at every corner, which caught the fault. tests/test_pulse_second.py runs two decks of its own on the extracted netlist at tt: the pulse width against cell_fall less cell_rise at 0.04 ns and 10 fF, and the CLK charge and the supply energy of a rising and a falling CLK edge against the Liberty at 10 ps and 30 fF, each within 5%, which catches a factor of 2, a swapped edge and the load's C V² left in.
+dplat_1 writing a 1 binds at every corner. tests/test_pulse_margin.py repeats the search at ss with the edges above and runs a second deck of its own (tests/cases/second_write.sp), which drives each latch with a trapezoid source 3% under and 3% over each width found: every copy must fail under and write over, and with the rise and fall swapped the same widths no longer split that way. The planted fault short_chain removes the first and third inverters of pgen_1's chain in the CDL and the placement, so CLK_D_B comes from CLK through the long stage alone. PULSE then peaks at 0.48 to 0.60 V into the rated load, and under `signoff run` at 9d8d0dc spec:pulse_margin failed with a margin of 0 at every corner, which caught the fault. tests/test_pulse_second.py runs two decks of its own on the extracted netlist at tt: the pulse width against cell_fall less cell_rise at 0.04 ns and 10 fF, and the CLK charge and the supply energy of a rising and a falling CLK edge against the Liberty at 10 ps and 30 fF, each within 5%, which catches a factor of 2, a swapped edge and the load's C V² left in.
+
+## Writes in a register bank
+
+The bank bench (dipsel/pulse/bank.py, [[bench]] bank_dplat) writes a pulsed latch as a register bank does. CLK comes through sky130_fd_sc_hd__clkbuf_1 into pgen_1, whose PULSE drives four latches and 10 fF of wire. Each D comes from its own kit cell of drive 1, and each Q drives an inv_1 and 2 fF. One transient holds two such banks, one with D from buf_1 and one with D from mux2_1, whose S is tied high and whose A0 takes Q back, as a write-enable recirculation does. CLK has 20 ps edges and a 4 ns period. The data source moves half a period before each rising CLK and stores 0, 1, 0, 1, 0, so each latch takes two writes of 1 over a stored 0 and two of 0 over a stored 1. A write fails when Q is not within 10% of VDD of the written value over the last 0.5 ns before the next rising CLK. The latch comes from signoff's netlist and pgen_1 and the kit cells from `signoff extract`. The bench also prints the least level of D while PULSE is above VPWR/2.
+
+| Figure | Meaning |
+|---|---|
+| failed_writes | writes of both banks after which Q is not at the written value, out of 40 |
+| failed_writes_buf_1, failed_writes_mux2_1 | the same for each bank, out of 20 |
+
+The row dplat_driven_writes bounds failed_writes of dplat_1 to 0. Under `signoff run` at 9d8d0dc it was 0 at every corner, and the least D during the writes of 1 printed as 1.00 VPWR in both banks. tests/test_bank_bench.py runs the bench at tt on dplat_1's CDL, where no write fails, and on tests/cases/bank_unbuffered_dplat.cdl, a DICE latch that writes X0 and X2 from the D pin itself, where all 8 writes of 1 from buf_1 fail. In both, a deck of its own (tests/cases/second_bank.sp) must agree with the bench on every write of one latch and on its least D within 0.02 VPWR.
 
 ## Critical charge
 
@@ -206,25 +217,25 @@ The [[bench]] strike_dplat runs the tool on dplat_1 once per corner with signoff
 | unbracketed | Qcrit results, single-node and partner, outside their sweep bracket |
 | separation_needed_um | the largest D ln(100 fC / Q_p) with D = 0.5 um, where Q_p is the Qcrit of one node of a same-value pair while its partner is struck with 100 fC at the same time, in both orders and states, and 0 where Q_p is above 100 fC |
 
-`signoff run signoff/dipsel.toml` at 47bbd29 ran the bench on the extracted dplat_1 and printed these figures. The five dplat rows passed at every corner.
+`signoff run signoff/dipsel.toml` at 9d8d0dc ran the bench on the extracted dplat_1 and printed these figures. The five dplat rows passed at every corner.
 
 | Corner | single_upsets | pair_misses | adjacent_pair_misses | unbracketed | separation_needed_um | least Q_p (fC) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0 | 0 | 0 | 0 | 1.502 | 4.959 |
-| ss_100C_1v60 | 0 | 0 | 0 | 0 | 1.608 | 4.010 |
-| ff_n40C_1v95 | 0 | 0 | 0 | 0 | 1.467 | 5.323 |
+| tt_025C_1v80 | 0 | 0 | 0 | 0 | 1.500 | 4.976 |
+| ss_100C_1v60 | 0 | 0 | 0 | 0 | 1.607 | 4.024 |
+| ff_n40C_1v95 | 0 | 0 | 0 | 0 | 1.466 | 5.332 |
 
-Every single-node strike holds at 1000 fC, so each node's Qcrit is above 1000 fC at every corner, in both states. The partner Qcrit lies between 4.0 and 5.9 fC at ss and between 5.0 and 7.6 fC at tt, each inside its sweep bracket. The wiring of the layout carries the row. A run of the bench outside CI on the CDL itself, before the layout was drawn and with no wiring capacitance, gave a least Q_p of 1.87 fC at ss, which needs 1.99 um.
+Every single-node strike holds at 1000 fC, so each node's Qcrit is above 1000 fC at every corner, in both states. The partner Qcrit lies between 4.0 and 5.9 fC at ss and between 5.0 and 7.6 fC at tt, each inside its sweep bracket. The wiring of the layout carries the row. A run of the bench outside CI on the CDL of 0f7b030, with no wiring capacitance, gave a least Q_p of 1.87 fC at ss, which needs 1.99 um.
 
 tests/test_strike_decks.py strikes a bare 10 fF node that starts at VPWR through the same deck writer and search. Its Qcrit is 9.025 fC at tt against C VDD / 2 = 9 fC, within the 2% that catches a factor of 2 and a reversed current. The tests also take a node that flips at 0.9 fC and one that holds at 1100 fC, unequal results in both orders, a strike whose charge is 2% off, a netlist without a storage node, a garbled ngspice output and a CDL whose ring is numbered the other way.
 
-The planted fault cut_cross_coupling ties the gate of X1's pfet to VPWR in the CDL and in the placement, which draws the tie as a met1 drop from the gate contact to the VPWR rail. X1 then reaches only VDD less an nfet threshold through its access device, and holds it on its own capacitance. signoff's faults check plants it and requires spec:dplat_single_node to fail. In `signoff run signoff/dipsel.toml` at 47bbd29 the bench counted 2 single-node upsets at tt and ff and 4 at ss, where 10 of the 20 copies struck at 100 fC did not hold their state, and the fault was caught.
+The planted fault cut_cross_coupling ties the gate of X1's pfet to VPWR in the CDL and in the placement, which draws the tie as a met1 drop from the gate contact to the VPWR rail. X1 then reaches only VDD less an nfet threshold through its access device, and holds it on its own capacitance. signoff's faults check plants it and requires spec:dplat_single_node to fail. In `signoff run signoff/dipsel.toml` at 9d8d0dc the bench counted 2 single-node upsets at tt and ff and 4 at ss, where 10 of the 20 copies struck at 100 fC did not hold their state, and the fault was caught.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| dipsel/ | Python package: tech (layer map, rule table, layout limits), layout (generator, frame), cells (placements), char (characteriser), views (LEF, Liberty, Verilog and comparison writers), checks (device bins, relaxed deck, contacts, node separation, layout gate), pulse (pulse bench and write margin), strike (strike tool and bench) |
+| dipsel/ | Python package: tech (layer map, rule table, layout limits), layout (generator, frame), cells (placements), char (characteriser), views (LEF, Liberty, Verilog and comparison writers), checks (device bins, relaxed deck, contacts, node separation, layout gate), pulse (pulse bench, write margin and bank bench), strike (strike tool and bench) |
 | cells/ | hand-written CDL, one file per cell |
 | lef/ | LEF written by dipsel/views/lef.py, committed |
 | lib/ | Liberty per corner, written by dipsel/views/liberty.py, committed (dipsel__CORNER.lib for our cells, kitref__CORNER.lib for the kit reference) |
