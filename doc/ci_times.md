@@ -114,3 +114,20 @@ The fifteen sessions came to 46.5 core-minutes, of which dplat_1's three took 14
 | total | 1480 |
 
 The write search adds 14 transients of four small latches to each corner of the pulse bench, in one libngspice session. The pulse bench took about 70 s at tt and ff and 90 s at ss in runs outside CI with one ngspice job each, and the short_chain fault adds one more run of it at three corners. tests/test_pulse_margin.py repeats the search at ss and runs its second deck twice. The 2-core run was not repeated.
+
+## With the bank bench and dplat_1's write drivers
+
+`bash .ci/run` at 2fbbb7f, on a clean clone with an empty HOME on this 8-core machine, passed in 1166 s, 314 s less than at b6c92ed.
+
+| Step | Seconds |
+|---|---|
+| apt packages (make, patch) | 4 |
+| venv from requirements.txt | 77 |
+| layouts and LEF, with the four kit cells of the bank bench extracted | 18 |
+| characterisation, 5 cells by 3 corners, 8 sessions at once | 330 |
+| pytest, with the bank bench tests | 360 |
+| `signoff run signoff/dipsel.toml`, with the bank bench at three corners and five faults | 350 |
+| `signoff run signoff/kitref.toml` | 12 |
+| total | 1166 |
+
+dplat_1's three sessions took 121 to 158 s with 202 transients each, and pgen_1's 193 to 220 s. The fifteen sessions came to 35.7 core-minutes. The bank bench is one transient a corner. Characterisation took 185 s less than at b6c92ed with the same fifteen sessions and the venv 58 s less, which this change does not explain, and the load of the machine during either run was not recorded. The 2-core run was not repeated.
