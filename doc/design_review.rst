@@ -396,7 +396,7 @@ Probes of the separation check and the pulse margin
 ===================================================
 
 These cases came up while the separation check, the write-margin search and their planted faults
-were built. Each was fixed before the views were committed.
+were built. M1 to M3 were fixed before the views were committed.
 
 .. list-table::
    :header-rows: 1
@@ -436,4 +436,9 @@ were built. Each was fixed before the views were committed.
      - The rated load of the characteriser and of the bench is dplat_1, and the margin is taken
        against plat_1 and dplat_1, the slower write binding.
      - pulse_clock_phases and pulse_margin under ``signoff run``
-
+   * - M4
+     - major
+     - pgen_1's model delayed CLK with an inertial assignment, so legal low phases under 0.829 ns
+       gave no pulse.
+     - clock_delayed falls with CLK at once.
+     - tests/test_pgen_model.py against ngspice at tt and ss

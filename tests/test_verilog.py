@@ -343,7 +343,7 @@ def test_pulse_model_takes_the_stated_entries(tmp_path):
     assert "(posedge CLK => (PULSE : CLK)) = (0.0850, 0.7070);" in text
     assert "$width(posedge CLK, 0.6100);" in text
     assert "$width(negedge CLK, 0.5200);" in text
-    assert "assign #(0.6220) clock_delayed = CLK;" in text
+    assert "assign #(0.6220, 0) clock_delayed = CLK;" in text
     assert re.search(r"^module dipsel__pgen_1 \(PULSE, CLK\n`ifdef USE_POWER_PINS\n    , VPWR, VGND, VPB, VNB\n`endif",
                      text, re.M)
 

@@ -16,9 +16,11 @@ module dipsel__pgen_1 (PULSE, CLK
     input VNB;
 `endif
 
-    // The width is CLK delayed by cell_fall less cell_rise, and the specify delays place both edges.
+    // The width is cell_fall less cell_rise, and the specify delays place both edges. clock_delayed
+    // falls with CLK at once, because a fall delay on the assignment would swallow every low phase
+    // shorter than it, legal ones too, and the next rising edge would then give no pulse.
     wire clock_delayed;
-    assign #(0.8290) clock_delayed = CLK;
+    assign #(0.8290, 0) clock_delayed = CLK;
     wire pulse = CLK & ~clock_delayed;
     buf (PULSE, pulse);
 

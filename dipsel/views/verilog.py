@@ -81,9 +81,11 @@ def pulse_module(cell, corner):
     lines = header(name, corner) + ports(name, out, [clock])
     lines += [
         "",
-        "    // The width is CLK delayed by cell_fall less cell_rise, and the specify delays place both edges.",
+        "    // The width is cell_fall less cell_rise, and the specify delays place both edges. clock_delayed",
+        "    // falls with CLK at once, because a fall delay on the assignment would swallow every low phase",
+        "    // shorter than it, legal ones too, and the next rising edge would then give no pulse.",
         "    wire clock_delayed;",
-        "    assign #(%s) clock_delayed = %s;" % (ns(fall - rise), clock),
+        "    assign #(%s, 0) clock_delayed = %s;" % (ns(fall - rise), clock),
         "    wire pulse = %s & ~clock_delayed;" % clock,
         "    buf (%s, pulse);" % out,
         "",

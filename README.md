@@ -140,7 +140,7 @@ PULSE has no function, because no Boolean function describes a pulse, and two ar
 - The pulse's supply energy is split at the middle between its 50% crossings into PULSE's rise_power and fall_power, each less half the load's C V². CLK's rise_power is 0, since a rising CLK always makes a pulse, and its fall_power holds the falling edge, which resets the chain.
 - The minimum CLK high and low phases are a timing group of type min_pulse_width on CLK. Each is the shortest phase, 50% to 50% with both edges at the table's slew, after which the pulse into the rated load keeps 96% of the width it has after long phases and peaks at 0.9 VPWR or more. The pulse bench asks for 95%, and the point between them keeps the two simulations from disagreeing at the boundary, as they did by 0.03 ps at ss. The search runs down to 20 ps, below the CLK ramp, so at slow slews a phase can be a triangle that falls short of the far rail. A latch's minimum pulse width never goes below the ramp.
 - The rated load is loaded into the same ngspice session after the tables and leakage. The phase searches take 41 of a session's 67 transients and 85% to 89% of its time, because each transient holds four extracted latches.
-- The Verilog model makes PULSE from CLK and CLK delayed by the pulse width, and its specify path from rising CLK to PULSE carries cell_rise and cell_fall. With iverilog's specify delays the edges land at exactly those two times (tests/test_verilog.py).
+- The Verilog model makes PULSE from CLK and a copy of CLK whose rise is delayed by the pulse width and whose fall is not, so a low phase shorter than the width still gives the next rising edge its pulse. Its specify path from rising CLK to PULSE carries cell_rise and cell_fall. tests/test_pgen_model.py drives the committed model in Icarus with specify delays and the extracted pgen_1 into its rated load in ngspice with the same legal CLK phases, at tt and at the ss minima. Both pulse on every rising edge, and in the tt sequence the model's edges land at cell_rise and cell_fall after each one.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
