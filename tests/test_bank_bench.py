@@ -208,3 +208,13 @@ def test_bench_agrees_with_a_second_simulation(netlist, cell, failed, tmp_path):
         abs(values["q_%d" % write.cycle] - VDD * write.value) <= 0.1 * VDD for write in first]
     assert first[1].value == 1
     assert first[1].d_least == pytest.approx(values["d_least"] / VDD, abs=0.02)
+
+
+def test_driver_named_twice_gives_one_bank(tmp_path):
+    arguments = bank.parser().parse_args(["--cell", "bank_unbuffered_dplat", "--driver", "buf_1", "--driver", "buf_1"]
+                                         + kit_netlists())
+
+    figures, found = bank.run(arguments, environment(tmp_path, UNBUFFERED))
+
+    assert figures == {"failed_writes": 8, "failed_writes_buf_1": 8}
+    assert len(found) == len(bank.WRITES) * bank.RATED_LOAD_COUNT

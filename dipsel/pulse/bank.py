@@ -10,7 +10,7 @@ from dipsel.char.cells import RATED_LOAD_COUNT, RATED_WIRE
 from dipsel.char.ngspice import SimulationError
 from dipsel.char.waves import DELAY_LEVEL, MeasureError, Wave, crossing, window, within
 from dipsel.pulse.bench import (SUPPLY_NETS, BenchError, find_subcircuit, instance, pwl, read_setting,
-                                read_subcircuit, require_ports, simulate)
+                                read_subcircuit, require_ports, simulate, transient_lines)
 
 NS = 1e-9
 PF = 1e-12
@@ -36,8 +36,6 @@ PERIOD = 4 * NS
 EDGE = 0.02 * NS          # slew of CLK and of the data sources
 FIRST_CLOCK = 2.5 * NS    # 50% of the first rising CLK
 JUDGED = 0.5 * NS         # Q must hold the written value this long before the next rising CLK
-STEP = 5e-12              # transient step ceiling, as in the characteriser
-TAIL = 0.01 * NS
 
 # The first write stores 0 over whatever the operating point left, and every later write flips it.
 WRITES = (0, 1, 0, 1, 0)
@@ -141,17 +139,7 @@ def deck(title, setting, parts, drivers):
               "vclk clk 0 %s" % pwl(clock_wave(setting.vdd))]
     for driver in drivers:
         lines += [""] + bank_lines(parts, driver, setting.vdd)
-    lines += ["", ".save %s" % " ".join(vectors(drivers)), "",
-              ".control",
-              "tran %g %.6gp 0 %g" % (STEP / 5, (stop_time() + TAIL) / 1e-12, STEP),
-              "let points = length(time)",
-              "print points",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "wrdata waves.txt %s" % " ".join(vectors(drivers)),
-              ".endc",
-              ".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + transient_lines(stop_time(), vectors(drivers))) + "\n"
 
 
 # JUDGEMENT
@@ -224,6 +212,8 @@ def parts_of(arguments, setting):
 def run(arguments, environment):
     """Figures and every judged write."""
     setting = read_setting(environment)
+    # a driver named twice would give two banks of the same instance names
+    arguments.driver = list(dict.fromkeys(arguments.driver or sorted(DRIVERS)))
     parts = parts_of(arguments, setting)
     title = "Register bank writes of %s at %s (%s, %g V, %g C)" % (
         parts.latch.name, setting.corner, setting.process, setting.vdd, setting.temperature)
@@ -256,7 +246,6 @@ def parser():
 
 def main(argv=None, environment=None):
     arguments = parser().parse_args(argv)
-    arguments.driver = arguments.driver or sorted(DRIVERS)
 
     try:
         figures, _ = run(arguments, os.environ if environment is None else environment)

@@ -405,17 +405,21 @@ def deck(title, setting, cell, rated, cases):
     for case in cases:
         lines += ["", "* %s" % case.about.upper()] + case_lines(case, cell, rated)
 
-    lines += ["", ".save %s" % " ".join(vectors(cases)), "",
-              ".control",
-              "tran %g %.6gp 0 %g" % (STEP / 5, (stop + TAIL) / 1e-12, STEP),
-              "let points = length(time)",
-              "print points",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "wrdata %s %s" % (WAVES, " ".join(vectors(cases))),
-              ".endc",
-              ".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + transient_lines(stop, vectors(cases))) + "\n"
+
+
+def transient_lines(stop, names):
+    """The end of a deck that runs one transient to stop and writes names to WAVES for simulate."""
+    return ["", ".save %s" % " ".join(names), "",
+            ".control",
+            "tran %g %.6gp 0 %g" % (STEP / 5, (stop + TAIL) / 1e-12, STEP),
+            "let points = length(time)",
+            "print points",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "wrdata %s %s" % (WAVES, " ".join(names)),
+            ".endc",
+            ".end"]
 
 
 def read_waves(path, names, points):
